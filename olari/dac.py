@@ -1,0 +1,65 @@
+"""Static figures of the trim DAC from a code sweep."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES = 64
+
+
+def read_sweep(path):
+    """Codes and the currents that the DAC sources into `in` (A), from lines 'code current'."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        try:
+            code, current = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: expected 'code current', read {line[:60]!r}") from None
+        if len(words) != 2 or not math.isfinite(current):
+            raise ValueError(f"{path}:{number}: expected 'code current', read {line[:60]!r}")
+        rows.append((code, current))
+    codes = [code for code, _ in rows]
+    if codes != list(range(CODES)):
+        raise ValueError(f"{path}: codes must run 0 to {CODES - 1} once each, in order; read {len(codes)} lines")
+    return np.array(codes), np.array([current for _, current in rows])
+
+
+def figures(currents):
+    """min_step_lsb, span_na, lsb_na and dnl_lsb of a sweep whose current falls as the code rises."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,):
+        raise ValueError(f"need {CODES} currents, got {currents.shape}")
+    lsb = (currents[0] - currents[-1]) / (CODES - 1)
+    if not lsb > 0:
+        raise ValueError("the current does not fall from code 0 to code 63, so the DAC's sign is wrong")
+    steps = (currents[:-1] - currents[1:]) / lsb
+    return {
+        "min_step_lsb": float(steps.min()),
+        "span_na": float(min(currents[0], -currents[-1]) * 1e9),
+        "lsb_na": float(lsb * 1e9),
+        "dnl_lsb": float(np.abs(steps - 1).max()),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    _, currents = read_sweep(folder / "dac_sweep.txt")
+    for name, value in figures(currents).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"Error: {error}")

@@ -1,0 +1,153 @@
+// Calibration controller of the column readout channel.
+// After cal rises, it holds the CTIA in reset for a settle interval, then scans the 16 pixels in 13-clock slots
+// (reset 2, integrate 10, compare 1) and runs one successive-approximation step per pixel per frame, keeping a
+// 6-bit trim code for each. Six frames decide the bits with round on, the seventh applies the codes with round off
+// and flags end-code pixels whose decision still points outward; done then rises and readout frames follow.
+
+`timescale 1ns / 1ps
+
+module column_ctrl #(
+    parameter int SETTLE_CLOCKS = 32
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal,
+    input  logic       dec,
+    output logic [3:0] row,
+    output logic [5:0] code,
+    output logic       round,
+    output logic       reset,
+    output logic       strobe,
+    output logic       row_en,
+    output logic       done,
+    output logic       limit
+);
+
+  localparam logic [3:0] SLOT_CLOCKS = 4'd13;
+  localparam logic [3:0] RESET_CLOCKS = 4'd2;
+  localparam logic [3:0] INTEGRATE_CLOCKS = 4'd10;
+  localparam logic [3:0] COMPARE_CLOCK = RESET_CLOCKS + INTEGRATE_CLOCKS;
+  localparam logic [2:0] CONFIRM_FRAME = 3'd6;
+  localparam logic [2:0] READOUT_FRAME = 3'd7;
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SETTLE,
+    SCAN
+  } state_t;
+
+  state_t state;
+  logic [1:0] cal_sync;
+  logic cal_seen;
+  logic [5:0] settle_count;
+  logic [3:0] phase;
+  logic [3:0] pixel;
+  logic [2:0] frame;
+  logic [5:0] codes[16];
+  logic [15:0] limits;
+
+  // synchroniser and edge detect
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_sync <= 2'b00;
+      cal_seen <= 1'b0;
+    end else begin
+      cal_sync <= {cal_sync[0], cal};
+      cal_seen <= cal_sync[1];
+    end
+  end
+
+  wire start = cal_sync[1] && !cal_seen;
+
+  // code of the next slot's pixel: a search frame sets the bit under trial on the kept bits
+  function automatic logic [5:0] trial(input logic [5:0] kept, input logic [2:0] search_frame);
+    if (search_frame < CONFIRM_FRAME) return kept | (6'b100000 >> search_frame);
+    return kept;
+  endfunction
+
+  wire end_of_slot = phase == SLOT_CLOCKS - 4'd1;
+  wire last_pixel = pixel == 4'd15;
+  wire [3:0] next_pixel = pixel + 4'd1;
+  wire [2:0] next_frame = last_pixel && frame != READOUT_FRAME ? frame + 3'd1 : frame;
+
+  // the decision of the slot now ending, applied to the bit under trial
+  wire [5:0] bit_under_trial = 6'b100000 >> frame;
+  wire [5:0] decided = dec ? codes[pixel] & ~bit_under_trial : codes[pixel] | bit_under_trial;
+  wire at_limit = codes[pixel] == 6'd63 && !dec || codes[pixel] == 6'd0 && dec;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      settle_count <= '0;
+      phase <= '0;
+      pixel <= '0;
+      frame <= '0;
+      limits <= '0;
+      for (int index = 0; index < 16; index++) codes[index] <= 6'd0;
+      row <= '0;
+      code <= 6'd32;
+      round <= 1'b0;
+      reset <= 1'b1;
+      strobe <= 1'b0;
+      row_en <= 1'b0;
+      done <= 1'b0;
+      limit <= 1'b0;
+    end else if (start) begin
+      state <= SETTLE;
+      settle_count <= '0;
+      limits <= '0;
+      for (int index = 0; index < 16; index++) codes[index] <= 6'd0;
+      row <= '0;
+      code <= 6'd32;
+      round <= 1'b0;
+      reset <= 1'b1;
+      strobe <= 1'b0;
+      row_en <= 1'b0;
+      done <= 1'b0;
+      limit <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          reset <= 1'b1;
+          strobe <= 1'b0;
+          row_en <= 1'b0;
+        end
+
+        SETTLE: begin
+          settle_count <= settle_count + 6'd1;
+          if (settle_count == 6'(SETTLE_CLOCKS - 1)) begin
+            state <= SCAN;
+            phase <= '0;
+            pixel <= '0;
+            frame <= '0;
+            row <= '0;
+            code <= trial(6'd0, 3'd0);
+            round <= 1'b1;
+            row_en <= 1'b1;
+          end
+        end
+
+        SCAN: begin
+          phase <= end_of_slot ? '0 : phase + 4'd1;
+          reset <= end_of_slot || phase < RESET_CLOCKS - 4'd1;
+          strobe <= phase == COMPARE_CLOCK - 4'd1;
+          if (end_of_slot) begin
+            // store the decision, then set up the next slot while the CTIA is held
+            if (frame < CONFIRM_FRAME) codes[pixel] <= decided;
+            if (frame == CONFIRM_FRAME) limits[pixel] <= at_limit;
+            if (frame == CONFIRM_FRAME && last_pixel) done <= 1'b1;
+            pixel <= next_pixel;
+            frame <= next_frame;
+            row <= next_pixel;
+            code <= trial(codes[next_pixel], next_frame);
+            round <= next_frame < CONFIRM_FRAME;
+            limit <= limits[next_pixel];
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
