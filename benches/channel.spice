@@ -16,9 +16,10 @@
 .param t_pause = 0
 
 * supply and references ramp from zero together (design review R2)
-vsupply vdd_source 0 pwl(0 0 10u {vdd})
-rsupply vdd_source vdd 1
-csupply vdd 0 100p
+* The supply source drives vdd directly. With 1 ohm in series, runs stalled on 'timestep too small' with
+* vdd named in trouble, and with 100 pF behind the 1 ohm as well, a few ns after a strobe
+* (doc/notes/column-timestep.md).
+vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid_source vmid_source 0 pwl(0 0 10u {vmid})
 rmid vmid_source vmid 1k
 cmid vmid 0 10p

@@ -1,4 +1,5 @@
 StrongARM comparator input offset by binary search
+* CPU time of one run (signoff sim, 2026-12-20): about 17 s a mismatch sample at tt.
 
 * supply
 vdd vdd_src 0 {vdd}
@@ -29,7 +30,10 @@ cdec dec 0 5f
 
 .control
 set num_threads=1
-option noinit
+* trtol=1 holds the truncation error to the step. With the default of 7, 2 of 50 mismatch runs at tt
+* stalled on 'timestep too small' at vdd during a decision (samples 3 and 15), and a scratch deck of the
+* column's settings (1 us steps, reltol 1e-3) returned wrong decisions for inputs of up to 3 mV.
+option noinit trtol=1
 
 * Each trial holds inp - inn at the midpoint with the common mode at vmid,
 * fires one strobe edge and reads dec once the latch has settled.

@@ -1,4 +1,5 @@
 DAC code sweep into vmid
+* CPU time of one run (signoff sim, 2026-12-20): about 8 s a corner or mismatch sample.
 
 * supply and mid-scale
 vsupply supply 0 {vdd}

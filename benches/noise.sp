@@ -1,4 +1,5 @@
 Integrator output noise over one integration, at both end codes
+* CPU time of one run (signoff sim, 2026-12-20): about 8 s at tt, both codes and both modes.
 .include ../cells/column.spice
 
 .param allbits = 0
@@ -6,7 +7,6 @@ Integrator output noise over one integration, at both end codes
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
-csupply vdd 0 100p
 vmid_source vmid_source 0 {vmid}
 rmid vmid_source vmid 1k
 cmid vmid 0 10p

@@ -1,4 +1,5 @@
 CTIA loop gain and OTA gain in integration
+* CPU time of one run (signoff sim, 2026-12-20): about 3 s a corner.
 
 * supply and references
 vsupply vdd_source 0 {vdd}

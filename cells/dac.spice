@@ -9,10 +9,11 @@ xm1 d g s b sg13_lv_nmos w=0.4u l=130u m={copies}
 .ends dac_sink
 
 * PMOS unit source, 1.1 nA
-* W/L = 1/1333 in one long device, for low white noise. A larger unit leaks more gate current from
-* the bias line and adds to its charge at power-up.
+* W/L = 1/800 and 50 um2 in one long device, for low white noise and the unit area of design review R3.
+* A larger unit leaks more gate current from the bias line and adds to its charge at power-up: from
+* 30 um2 to 50 um2 the array's mid-point moved by 0.3, 0.1 and 1.0 nA at tt, slow and fast (dac bench).
 .subckt dac_source d g s b copies=1
-xm1 d g s b sg13_lv_pmos w=0.15u l=200u m={copies}
+xm1 d g s b sg13_lv_pmos w=0.25u l=200u m={copies}
 .ends dac_source
 
 .subckt dac_inv a y vdd vss

@@ -8,7 +8,12 @@ xmb1 pbias_low ibias vss vss sg13_lv_nmos w=0.9u l=4u
 xmb1c pbias ncascode pbias_low vss sg13_lv_nmos w=2u l=4u
 xmb2 pcascode ibias vss vss sg13_lv_nmos w=0.5u l=4u
 xmb3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=4u
-xmb4 ncascode pbias vdd vdd sg13_lv_pmos w=2u l=4u
+* The NMOS cascode line has its own PMOS mirror, fed from ibias by an uncascoded leg. Fed from pbias,
+* it closed a loop (pbias needs ncascode, ncascode needs pbias) with a zero-current state, and the OTA
+* took 1 ms at slow to leave it on leakage (doc/notes/ota-start-up.md).
+xmb5 nfeed ibias vss vss sg13_lv_nmos w=0.45u l=4u
+xmb6 nfeed nfeed vdd vdd sg13_lv_pmos w=2u l=4u
+xmb4 ncascode nfeed vdd vdd sg13_lv_pmos w=2u l=4u
 
 * cascode bias
 * Each gate line comes from a stack of four narrow diodes with the cascode's own L, run at

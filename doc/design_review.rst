@@ -64,7 +64,9 @@ the test or run that covers it now. "Pending" means that the covering part is no
        supply figure, and the 3 uA stretch row would print as met.
      - moderate
      - The supply bench must run the synthesised controller on the kit's standard cells for two slots.
-     - Pending: the supply row stays open until the controller is on transistors.
+       Until then it prints only the analog blocks' share (``supply.analog_ua``) and no ``current_ua``.
+     - Pending: the rows ``supply`` and ``supply_stretch`` stay unmeasured, and ``column:spec:supply`` stands in
+       ``signoff/pending``, until the controller is on transistors.
    * - R8
      - Static errors of ±29.5 nA plus +0.25 nA of self-heating never apply -30 nA.
      - moderate
@@ -85,8 +87,9 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - serious
      - The controller has a ``row_en`` output that is low in reset, idle and the settle interval, and the
        array bench biases a detector only while ``row_en`` is high.
-     - ``row_en`` in ``rtl/column_ctrl.sv`` and ``benches/array.spice``. The run with ``cal`` 50 ms late and
-       pixel 0 at -3 nA is pending.
+     - ``row_en`` in ``rtl/column_ctrl.sv`` and ``benches/array.spice``, and the project's row
+       ``late_cal_residual``: the ``late_cal`` bench runs the whole channel with ``cal`` 50 ms after reset and
+       pixel 0 at -3 nA, at the typical corner.
    * - S2
      - Every row is judged in one configuration of kind models, so a drawn core with a DRC error, an LVS
        mismatch or a large parasitic would still pass on its schematic.

@@ -29,7 +29,31 @@ under trial. The DAC sources (31.5 − code + ½·round) LSB into `in`, with an 
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures of 2026-12-20, each from `signoff sim signoff/column.toml BENCH` (all corners unless
+named) with the sources of this commit. The layout is not drawn yet, so rows that the specification sets on the
+extracted core are judged on the schematic. `make test` runs the same benches through `signoff run`, whose
+report (`build/signoff/column/report.json`) is the record.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | no value (run stops, pending) | 16 | bench `column` |
+| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 14.13 | no value (pending) | 16.59 | bench `column` |
+| convergence (`column.frames`) | ≤ 7 frames | 6 | no value (pending) | 6 | bench `column` |
+| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 15.82; pixel 0 (−3.00 nA) ends at code 28, −5.76 mV | – | – | bench `late_cal` |
+| supply (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | not measured: analog blocks alone 1.80 uA, controller not in the bench (pending, R7) | – | – | bench `supply` |
+| ota_gain (`ota.gain_db`) | ≥ 60 dB | 70.30 | 70.59 | 69.37 | bench `ota` |
+| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.1 | 81.9 | 77.1 | bench `ota` |
+| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.68 (σ 1.81) | – | – | bench `comparator`, 50 mismatch samples |
+| dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | bench `dac` |
+| dac_span (`dac.span_na`) | ≥ 30 nA | 34.68 | 34.19 | 33.46 | bench `dac` |
+| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.131 | 1.092 | 1.175 | bench `dac` |
+| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.444 (sample 21) | – | – | bench `dac`, 30 mismatch samples |
+| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.447 | – | – | bench `noise` |
+| model_agreement, logic_bench, logic_reset, flow_* | see the specification | not built yet (pending) | | | |
+
+CPU time of one run, measured with the runs above: `column` 6.5 CPU-minutes at tt and 6.3 at fast (slow stops
+after 4.4); `late_cal` 9.1 CPU-minutes at tt; a `comparator` sample about 17 s; a `dac` sample about 8 s; `ota`, `noise`
+and `supply` under 20 s each.
 
 ## Blocks
 
@@ -83,7 +107,7 @@ listed in `signoff/pending`, which `signoff run` prints.
 |---|---|---|
 | `column` | `benches/column.sp` | `residual_mv`, `frames`, `pixels_ok`: whole channel from power-up, 16 pixels, 8 frames |
 | `late_cal` | `benches/late_cal.sp` | `residual_mv` with `cal` 50 ms after reset and pixel 0 at −3 nA |
-| `supply` | `benches/supply.sp` | `current_ua` over two slots of frame 1 |
+| `supply` | `benches/supply.sp` | `analog_ua` over two slots of frame 1: the analog blocks alone, so `current_ua` waits for the controller on transistors |
 | `ota` | `benches/ota.sp` | `gain_db`, `pm_deg` with Cint in feedback and the comparator as load |
 | `comparator` | `benches/comparator.sp` | `offset_mv` by a binary search, one value a mismatch sample |
 | `dac` | `benches/dac.sp` | `min_step_lsb`, `span_na`, `lsb_na`, `dnl_lsb` from a 64-code sweep |
