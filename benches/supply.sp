@@ -9,7 +9,8 @@ Column channel: supply current over two slots of the first frame
 .control
 save i(vsupply) v(strobe)
 * A 1 us step limit and a 1 Tohm shunt on every node, without which runs stalled on 'timestep too
-* small' while out sat at a rail. reltol 1e-3 keeps the run short.
+* small' while out sat at a rail (doc/notes/column-timestep.md). trtol=1, without which the comparator's
+* decisions within about 3 mV were wrong (doc/notes/column-decisions.md). reltol 1e-3 keeps the run short.
 option reltol=1e-3 rshunt=1e12 trtol=1
 tran 1u 0.655m 0 1u
 meas tran current_avg avg i(vsupply) from=385u to=645u
