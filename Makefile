@@ -5,9 +5,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl calibrate column-mismatch test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch test pytest signoff clean
 
-all: rtl
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+all: rtl layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,6 +20,13 @@ build/rtl/column_ctrl.vvp: rtl/column_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 rtl: build/rtl/column_ctrl.vvp
+
+# drawn core: each script places the kit's PCells and draws its own wiring
+build/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p $(@D)
+	klayout -zz -r $< -rd output=$@
+
+layout: build/gds/ctia.gds build/gds/comparator.gds
 
 # whole channel from power-up at one corner, with its pixel table
 calibrate: deps rtl
@@ -34,7 +44,7 @@ column-mismatch: deps rtl
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
