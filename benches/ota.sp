@@ -31,6 +31,14 @@ rround low round 5k
 cline in 0 1p
 rline in vmid 100meg noisy=0
 
+* comparator and DAC schematics as loads
+* signoff drops the subcircuit of a listed cell from these files, so the deck serves both the column
+* configuration, where they are cells, and the ctia configuration, where they are not. In the column
+* configuration ngspice warns that dac_sink, dac_source and dac_inv are defined twice, and keeps the
+* first of two equal copies.
+.include ../cells/comparator.spice
+.include ../cells/dac.spice
+
 * channel blocks
 xctia in out vmid ibias reset vdd 0 ctia
 xcomparator out vmid strobe dec vdd 0 comparator

@@ -20,11 +20,4 @@ xmd2p reset_buf reset_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * for a vdd/2 gate drive at the slow corner.
 xmsn in reset_buf out vss sg13_lv_nmos w=0.5u l=0.5u
 xmsp in reset_bar out vdd sg13_lv_pmos w=0.5u l=0.5u
-
-* wire loads
-* out carries the bottom plate, about 7 aF/um2 of Metal5 over 2660 um2
-xcw1 in vss cparasitic c=5f
-xcw2 out vss cparasitic c=20f
-xcw3 reset_buf vss cparasitic c=2f
-xcw4 reset_bar vss cparasitic c=2f
 .ends

@@ -54,13 +54,4 @@ xmc4 out ncascode sink_out vss sg13_lv_nmos w=8u l=4u
 * output mirror
 xmn1 sink_mirror mirror vss vss sg13_lv_nmos w=2u l=8u
 xmn2 sink_out mirror vss vss sg13_lv_nmos w=2u l=8u
-
-* wire loads
-xcw1 fold_out vss cparasitic c=3f
-xcw2 fold_mirror vss cparasitic c=3f
-xcw3 mirror vss cparasitic c=3f
-xcw4 out vss cparasitic c=3f
-xcw5 sink_out vss cparasitic c=2f
-xcw6 sink_mirror vss cparasitic c=2f
-xcw7 tail vss cparasitic c=2f
 .ends
