@@ -15,20 +15,8 @@
 .param n_early = 10
 .param t_pause = 0
 
-* supply and references ramp from zero together (design review R2)
-* The supply source drives vdd directly. With 1 ohm in series, runs stalled on 'timestep too small' with
-* vdd named in trouble, and with 100 pF behind the 1 ohm as well, a few ns after a strobe
-* (doc/notes/column-timestep.md).
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vmid_source vmid_source 0 pwl(0 0 10u {vmid})
-rmid vmid_source vmid 1k
-cmid vmid 0 10p
-ibias_source 0 ibias pwl(0 0 10u 200n)
-rbias ibias 0 1g
-cbias ibias 0 1p
-iref_source 0 iref pwl(0 0 10u 35.2n)
-rref iref 0 1g
-cref iref 0 1p
+* supply and references
+.include power_up.spice
 
 vclock clk clk_late pulse(0 {vddd} 4.5u 1u 1u 4u 10u {n_early})
 vclock_late clk_late 0 pulse(0 {vddd} {4.5u + n_early*10u + t_pause} 1u 1u 4u 10u)
@@ -57,6 +45,10 @@ rcode0 code0_b code0 5k
 rround round_b round 5k
 rreset reset_b reset 5k
 rstrobe strobe_b strobe 5k
+
+* short steps around each strobe edge
+.include strobe_steps.spice
+xsteps strobe_d strobe_steps
 
 * the channel, its decision load and the array
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column

@@ -2,14 +2,5 @@ Column channel: calibration of 16 pixels from power-up
 * CPU time of one run (signoff sim, 2026-12-20): 6.5 min at tt, 6.3 min at fast; at slow the run stops
 * after 4.4 min (doc/notes/column-slow-stall.md).
 .include channel.spice
-
-.control
-save v(out) v(vmid) v(strobe) v(row3) v(row2) v(row1) v(row0) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-* A 1 us step limit and a 1 Tohm shunt on every node, without which runs stalled on 'timestep too
-* small' while out sat at a rail (doc/notes/column-timestep.md). trtol=1, without which the comparator's
-* decisions within about 3 mV were wrong (doc/notes/column-decisions.md). reltol 1e-3 keeps the run short.
-option reltol=1e-3 rshunt=1e12 trtol=1
-tran 1u 17.03m 0 1u
-write column.raw
-.endc
+.include calibration_run.spice
 .end

@@ -39,21 +39,8 @@ xminn1 drain_n gate_n tail vss sg13_lv_nmos w=4u l=1.5u
 xminn2 drain_n gate_n tail vss sg13_lv_nmos w=4u l=1.5u
 
 * tail
-* Kept weak so the input pair works near weak inversion, where gm/I and the
-* gain ahead of the latch are highest.
-xmtail tail fire vss vss sg13_lv_nmos w=0.15u l=10u
-
-* tail boost
-* Once either output has crossed its buffer, a strong device finishes the
-* discharge, so the outputs and the latch do not crawl through mid-rail on
-* the weak tail.
-xmdone1p done_b set done_mid vdd sg13_lv_pmos w=0.6u l=0.13u
-xmdone2p done_mid clear vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmdone1n done_b set vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmdone2n done_b clear vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmdone3n done done_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmdone3p done done_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmboost tail done vss vss sg13_lv_nmos w=1u l=0.13u
+* Strong enough that the latch has decided about 2 ns after fire rises.
+xmtail tail fire vss vss sg13_lv_nmos w=0.5u l=1u
 
 * cross-coupled pair, outn falls when inp is higher
 xmlatch1n outn outp drain_p vss sg13_lv_nmos w=2u l=1u

@@ -37,7 +37,9 @@ xleg gn gn vss vss dac_sink copies=32
 * loop compensation
 * The follower loop rings without it. The series resistor adds a zero, so a
 * small capacitor is enough, and iref has little charge to deliver at power-up.
-xcompr iref compmid vss rhigh w=0.5u l=600u
+* 3.8 Mohm holds the gate line's closed-loop peaking to 1.1 to 1.8 dB over the
+* corners, where 1.9 Mohm peaked by 2.7 dB at fast (dac_loop bench).
+xcompr iref compmid vss rhigh w=0.5u l=1200u
 xcompc compmid gn cap_cmim w=46u l=46u
 
 * PMOS reference diode, 32 units

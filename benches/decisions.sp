@@ -1,0 +1,55 @@
+Comparator decisions in the channel, CTIA output stepped across the threshold
+* One 15 us slot a decision: reset 3 us, integration 10 us until the strobe, strobe 2 us. The current at
+* in steps by 0.04 nA a slot, so out - vmid at the strobe steps by about 0.1 mV from -6 to +6 mV.
+.include ../cells/column.spice
+
+* supply and references
+.include power_up.spice
+
+* slot timing, through bridges as from the controller
+.param slot = 15u
+.param first = 340u
+.param slots = 121
+.csparam stop = {first + slots*slot}
+vreset_clock reset_clock 0 pulse({vddd} 0 {first} 1u 1u 11u {slot})
+vstrobe_clock strobe_clock 0 pulse(0 {vddd} {first + 10u} 1u 1u 1u {slot})
+aclock_in [reset_clock strobe_clock] [reset_d strobe_d] clock_in
+.model clock_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
+aclock_out [reset_d strobe_d] [reset_b strobe_b] clock_out
+.model clock_out dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
+rreset reset_b reset 5k
+rstrobe strobe_b strobe 5k
+
+* short steps around each strobe edge
+.include strobe_steps.spice
+xsteps strobe_d strobe_steps
+
+* code 32 with round, so the DAC's net current is zero but for its mid-point error
+vcode_high code_high 0 {vdd}
+vcode_low code_low 0 0
+rcode5 code_high code5 5k
+rcode4 code_low code4 5k
+rcode3 code_low code3 5k
+rcode2 code_low code2 5k
+rcode1 code_low code1 5k
+rcode0 code_low code0 5k
+rround code_high round 5k
+
+* line and the stepped input current, changed in the middle of each reset
+.param gain_per_na = {10u/4p*1n}
+.param first_step = {first + 13.5u}
+rline in vmid 100meg noisy=0
+cline in 0 1p
+binput 0 in i = {-1n*(-6m + 0.1m*max(0, floor((time - first_step)/slot) + 1))/gain_per_na}
+
+xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column
+cdec dec 0 5f
+
+.control
+save v(out) v(vmid) v(strobe) v(dec)
+* the step control of the channel benches (benches/calibration_run.spice)
+option reltol=1e-3 rshunt=1e12 trtol=1
+tran 1u $&stop 0 1u
+write decisions.raw
+.endc
+.end
