@@ -39,7 +39,6 @@ ac dec 50 1 100meg
 let gate = db(v(xdac.gn))
 meas ac gate_dc find gate at=1
 meas ac gate_peak max gate
-meas ac peak_hz when gate=gate_peak
 let peaking_db = gate_peak - gate_dc
 echo peaking_db = $&peaking_db
 .endc

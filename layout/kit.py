@@ -61,10 +61,11 @@ class Cell:
 
     def write(self, path, width, height):
         """Write the GDS with its outline on prBoundary. Nothing may stick out of the outline."""
-        outline = pya.DBox(0, 0, width, height)
-        drawn = self.top.dbbox()
+        # compared in database units, since a sum of um in floating point can land a hair past the edge
+        outline = pya.DBox(0, 0, width, height).to_itype(self.layout.dbu)
+        drawn = self.top.bbox()
         if not outline.contains(drawn.p1) or not outline.contains(drawn.p2):
-            raise RuntimeError(f"{self.top.name}: shapes reach {drawn}, outside the outline {outline}")
+            raise RuntimeError(f"{self.top.name}: shapes reach {self.top.dbbox()}, outside the outline {width} x {height} um")
         self.box("prBoundary", 0, 0, width, height)
         self.layout.write(path)
 
