@@ -1,6 +1,8 @@
 Comparator decisions in the channel, CTIA output stepped across the threshold
 * One 15 us slot a decision: reset 3 us, integration 10 us until the strobe, strobe 2 us. The current at
-* in steps by 0.04 nA a slot, so out - vmid at the strobe steps by about 0.1 mV from -6 to +6 mV.
+* in steps by 0.04 nA a slot, so out - vmid at the strobe steps by about 0.1 mV from -6 to +6 mV around
+* the point where the net current is zero. A first, one-slot run finds that point, since the DAC's
+* mid-point error moves it by up to 9 mV over the corners.
 .include ../cells/column.spice
 
 * supply and references
@@ -36,19 +38,35 @@ rcode0 code_low code0 5k
 rround code_high round 5k
 
 * line and the stepped input current, changed in the middle of each reset
-.param gain_per_na = {10u/4p*1n}
+* out - vmid at the strobe of slot k is balance - gain*i, and i is set so that it is -6 mV + k*0.1 mV.
+.param gain = {10u/4p}
+.param balance = 0
 .param first_step = {first + 13.5u}
 rline in vmid 100meg noisy=0
 cline in 0 1p
-binput 0 in i = {-1n*(-6m + 0.1m*max(0, floor((time - first_step)/slot) + 1))/gain_per_na}
+binput 0 in i = {(balance - (-6m + 0.1m*max(0, floor((time - first_step)/slot) + 1)))/gain}
 
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column
 cdec dec 0 5f
+
+.csparam first_strobe = {first + 10.5u}
+.csparam first_stop = {first + slot}
 
 .control
 save v(out) v(vmid) v(strobe) v(dec)
 * the step control of the channel benches (benches/calibration_run.spice)
 option reltol=1e-3 rshunt=1e12 trtol=1
+
+* balance point: the first slot's out - vmid is balance - 6 mV
+tran 1u $&first_stop 0 1u
+let difference = v(out) - v(vmid)
+meas tran first_input find difference at=$&first_strobe
+let found = first_input + 6m
+let found_mv = found*1e3
+echo balance_mv = $&found_mv
+alterparam balance = $&found
+reset
+
 tran 1u $&stop 0 1u
 write decisions.raw
 .endc

@@ -10,6 +10,6 @@ Column channel: calibration started 50 ms after reset, pixel 0 at -3 nA
 .param warm = 0
 .param err0 = -3.00
 
-.param t_stop = 66.99m
 .include calibration_run.spice
+.param t_stop = 66.99m
 .end
