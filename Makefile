@@ -29,7 +29,7 @@ build/gds/%.gds: layout/%.py layout/kit.py
 layout: build/gds/ctia.gds build/gds/comparator.gds
 
 # whole channel from power-up at one corner, with its pixel table
-calibrate: deps rtl
+calibrate: deps rtl layout
 	$(SIGNOFF) sim signoff/column.toml column --corner $(CORNER)
 	@cat build/signoff/column.sim.column/spec/column/$(CORNER)/post.log
 

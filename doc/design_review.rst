@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work began. The reviewers had the specification and the
 plan only, worked concrete cases through it by hand, and reported faults that they could show. A second reading
-of the plan added two more cases (S1 and S2). The table keeps each failing case, its severity, the fix taken and
+of the plan added two more cases (S1 and S2). Closing the corners and drawing the core showed three more (C1 to
+C3), which a review could have found earlier. The table keeps each failing case, its severity, the fix taken and
 the test or run that covers it now. "Pending" means that the covering part is not built yet and stands in
 ``signoff/pending``.
 
@@ -96,10 +97,46 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - serious
      - The drawn ``ctia`` and ``comparator`` get a configuration of kind analog, and the column, OTA and
        comparator benches simulate their extracted netlists.
-     - Pending: the core is not drawn yet, and the rows that say "extracted core" are judged on the schematic
-       until it is.
+     - ``signoff/ctia.toml`` and ``signoff/comparator.toml`` (DRC, LVS, extraction and the OTA and offset rows
+       on the extracted cells), and the ``[[cell]]`` layout keys in ``signoff/column.toml``, through which the
+       column, OTA, comparator, noise and decisions benches simulate the extracted core.
+   * - C1
+     - A channel run stops on 'timestep too small' at a strobe, at slow with the bench's detector errors and at
+       tt with others, so function, residual and convergence have no value there. The kit's PSP model reaches
+       ngspice through OSDI with no per-iteration voltage limiting. A step of 2 to 4 ns across the latch's
+       regeneration, which the weak tail put 20 to 35 ns after the strobe, drove an iterate to NaN, and every
+       retry restarted from it.
+     - serious
+     - Comparator tail of 0.5/1 um and no tail boost, so that the latch decides within 3 ns. A step guard in the
+       channel benches puts a breakpoint every 0.5 ns for 10 ns after each strobe edge. The bench supply
+       ramps in 0.5 us segments.
+     - The project's rows ``decisions_count``, ``decisions_wrong`` and ``decisions_near`` (``decisions`` bench,
+       121 strobes stepped by 0.1 mV across the threshold, every corner), the rows ``function``, ``residual``
+       and ``convergence`` at every corner, and the project's row ``near_function`` (every detector error within
+       0.1 nA of a threshold, tt). ``doc/notes/column-slow-stall.md``.
+   * - C2
+     - The DAC's reference loop is a feedback amplifier whose stability no bench showed. Its gate line peaked
+       by 2.7 dB in closed loop at fast, beyond the 2.3 dB of a two-pole loop with 45 degrees of margin.
+     - moderate
+     - Compensation resistor lengthened from 1.9 to 3.8 Mohm. The gate line now peaks by 1.1 to 1.8 dB over the
+       locked and the crossed corners.
+     - The project's row ``dac_loop_peaking`` (``dac_loop`` bench, every corner). ``doc/notes/dac-loop-peaking.md``.
+   * - C3
+     - The first drawn comparator read -7.3 mV of systematic offset on its extracted netlist, because switching
+       nets (``fire``, ``strobe``, ``track_b``, ``dec``) coupled unequally into its two halves. About 0.1 fF of
+       imbalance on the latch outputs is worth 1.7 mV.
+     - moderate
+     - Strobe buffer and SR latch in opposite flanks, mirrored twins for the switching trunks, logic nets over
+       the vdd rail and both crossings twisted about the centre line. The extracted offset is +0.26 mV.
+     - Row ``comparator_offset`` on the extracted netlist, 50 samples, in ``signoff/comparator.toml`` and
+       ``signoff/column.toml``. ``doc/notes/comparator-layout-coupling.md``.
 
 Cases found sound in the review: the SAR polarity and half-LSB rounding, the slot timing and the sampling of
 ``dec``, OTA headroom at the slow corner, the reset switch at half-supply gate drive, DAC compliance, StrongARM
 decisions at a rail and within microvolts, kickback, leakage at ff and 70 C, the DAC range with every offset
 included, the supply budget, and the CPU time of the whole-channel run.
+
+The crossed corners (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, tt at 0 C and at 70 C,
+ss with bcs passives and ff with wcs passives) were run once with the OTA, comparator, DAC, DAC loop and
+decisions benches on the extracted core (``make crossed-corners``, ``doc/runs/crossed-corners.txt``). No block
+failed or missed a row there.

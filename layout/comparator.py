@@ -1,6 +1,7 @@
 # StrongARM comparator: hold capacitors along the bottom, latch core above them, logic in the flanks
 import os
 import sys
+from functools import partial
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import FINGER, GAP, Cell, Mos  # noqa: E402
@@ -34,20 +35,7 @@ def pair(kind, inner, y, w, l, ng=1):
             Mos(comparator, kind, CENTRE + inner, y, w, l, ng))
 
 
-def m1(*points):
-    comparator.wire("Metal1", *points)
-
-
-def m2(*points):
-    comparator.wire("Metal2", *points)
-
-
-def m3(*points):
-    comparator.wire("Metal3", *points)
-
-
-def m4(*points):
-    comparator.wire("Metal4", *points)
+m1, m2, m3, m4 = (partial(comparator.wire, f"Metal{n}") for n in (1, 2, 3, 4))
 
 
 def via(x, y, bottom="Metal1", top="Metal2"):

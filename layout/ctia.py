@@ -1,6 +1,7 @@
 # CTIA: folded-cascode OTA under its 4 pF cap_cmim, reset switch and driver
 import os
 import sys
+from functools import partial
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Cell, Mos, um  # noqa: E402
@@ -29,20 +30,7 @@ def stack(x, y, kind, sizes, gap=0.36):
     return placed
 
 
-def m1(*points):
-    ctia.wire("Metal1", *points)
-
-
-def m2(*points):
-    ctia.wire("Metal2", *points)
-
-
-def m3(*points):
-    ctia.wire("Metal3", *points)
-
-
-def m4(*points):
-    ctia.wire("Metal4", *points)
+m1, m2, m3, m4 = (partial(ctia.wire, f"Metal{n}") for n in (1, 2, 3, 4))
 
 
 def via(x, y, bottom="Metal1", top="Metal2"):

@@ -3,12 +3,11 @@
 import dataclasses
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import post, rawfile
 
 PIXELS = 16
 WINDOW_MV = 40.0
@@ -109,7 +108,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        sys.exit(f"Error: {error}")
+    post.run(main)

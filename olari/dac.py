@@ -2,10 +2,11 @@
 
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import post
 
 CODES = 64
 
@@ -59,7 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"Error: {error}")
+    post.run(main)

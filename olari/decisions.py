@@ -1,12 +1,11 @@
 """Comparator decisions in the channel: input at each strobe, the decision, and the comparator's own threshold."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import post, rawfile
 from .channel import at, rising_edges
 
 MARGIN_MV = 1.0
@@ -83,7 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        sys.exit(f"Error: {error}")
+    post.run(main)

@@ -5,12 +5,11 @@ is weighted by the transfer of a reset integrator, and the sampled reset noise i
 """
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import post, rawfile
 
 PERIOD = 100e-6
 CINT = 4e-12
@@ -81,7 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        sys.exit(f"Error: {error}")
+    post.run(main)

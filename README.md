@@ -29,31 +29,55 @@ under trial. The DAC sources (31.5 − code + ½·round) LSB into `in`, with an 
 
 ## Results
 
-Schematic figures of 2026-12-20, each from `signoff sim signoff/column.toml BENCH` (all corners unless
-named) with the sources of this commit. The layout is not drawn yet, so rows that the specification sets on the
-extracted core are judged on the schematic. `make test` runs the same benches through `signoff run`, whose
-report (`build/signoff/column/report.json`) is the record.
+Figures of 2026-12-20, each from `signoff sim` of the bench named with the sources of this commit, and judged
+again by `signoff run` in `make test`, whose reports (`build/signoff/NAME/report.json`) are the record. The drawn
+core (`ctia`, `comparator`) is simulated from its extracted netlist in every bench that holds it, and the DAC
+stays a schematic, as the specification sets.
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | no value (run stops, pending) | 16 | bench `column` |
-| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 14.13 | no value (pending) | 16.59 | bench `column` |
-| convergence (`column.frames`) | ≤ 7 frames | 6 | no value (pending) | 6 | bench `column` |
-| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 15.82; pixel 0 (−3.00 nA) ends at code 28, −5.76 mV | – | – | bench `late_cal` |
-| supply (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | not measured: analog blocks alone 1.80 uA, controller not in the bench (pending, R7) | – | – | bench `supply` |
-| ota_gain (`ota.gain_db`) | ≥ 60 dB | 70.30 | 70.59 | 69.37 | bench `ota` |
-| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.1 | 81.9 | 77.1 | bench `ota` |
-| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.68 (σ 1.81) | – | – | bench `comparator`, 50 mismatch samples |
-| dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | bench `dac` |
-| dac_span (`dac.span_na`) | ≥ 30 nA | 34.68 | 34.19 | 33.46 | bench `dac` |
-| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.131 | 1.092 | 1.175 | bench `dac` |
-| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.444 (sample 21) | – | – | bench `dac`, 30 mismatch samples |
-| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.447 | – | – | bench `noise` |
-| model_agreement, logic_bench, logic_reset, flow_* | see the specification | not built yet (pending) | | | |
+| Row | Limit | tt | slow | fast | From | Run |
+|---|---|---|---|---|---|---|
+| function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | 16 | 16 | extracted core, DAC schematic | bench `column` |
+| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 14.04 | 12.85 | 16.37 | extracted core, DAC schematic | bench `column` |
+| convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
+| near_function (own row, `column_near.pixels_ok`) | 16 pixels, tt | 16, worst 15.54 mV | – | – | extracted core, DAC schematic | bench `column_near` |
+| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 15.72 | – | – | extracted core, DAC schematic | bench `late_cal` |
+| supply (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | unmet: not measured, analog blocks alone 1.80 uA, controller not on transistors (pending, R7) | – | – | extracted core, DAC schematic | bench `supply` |
+| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.91 | 70.17 | 69.03 | extracted core | bench `ota` in `column` and in `ctia` (69.90, 70.17, 69.00) |
+| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.76 | 82.49 | 78.17 | extracted core | bench `ota` in `column` and in `ctia` (79.56, 82.13, 77.98) |
+| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
+| decisions_count, _wrong, _near (own rows) | ≥ 100, 0, ≥ 1 | 121, 0, 2 | 121, 0, 2 | 121, 0, 2 | extracted core, DAC schematic | bench `decisions` |
+| dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | schematic | bench `dac` |
+| dac_span (`dac.span_na`) | ≥ 30 nA | 34.68 | 34.19 | 33.46 | schematic | bench `dac` |
+| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.131 | 1.092 | 1.175 | schematic | bench `dac` |
+| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.444 (sample 21) | – | – | schematic | bench `dac`, 30 mismatch samples |
+| dac_loop_peaking (own row) | ≤ 2.3 dB | 1.14 | 1.46 | 1.79 | schematic | bench `dac_loop` |
+| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.446 | – | – | extracted core, DAC schematic | bench `noise` |
+| model_agreement, logic_bench, logic_reset, flow_* | see the specification | unmet: not built yet (pending) | | | | |
 
-CPU time of one run, measured with the runs above: `column` 6.5 CPU-minutes at tt and 6.3 at fast (slow stops
-after 4.4); `late_cal` 9.1 CPU-minutes at tt; a `comparator` sample about 17 s; a `dac` sample about 8 s; `ota`, `noise`
-and `supply` under 20 s each.
+A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/runs/column-mismatch.txt`
+(design review R3). On the extracted core with every device mismatched, sample 1 ends at 19.17 mV and sample 2
+at 14.15 mV, both with 16 pixels within 40 mV after 6 frames. The crossed corners (`make crossed-corners`,
+`doc/runs/crossed-corners.txt`) ran the OTA, comparator, DAC, DAC loop and decisions benches at seven more
+corners, and every row held.
+
+CPU time of one run, measured with the runs above on a loaded machine: `column` and `column_near` about 6 to
+10 CPU-minutes a corner, `late_cal` about 11, `decisions` 3.5 to 6.5 a corner, a `comparator` sample about 18 s,
+a `dac` sample about 8 s, and `ota`, `dac_loop`, `noise` and `supply` under 20 s each.
+
+## Layout
+
+| Cell | Size | Area | DRC, LVS | Extracted wiring | Script | Picture |
+|---|---|---|---|---|---|---|
+| `ctia` | 55.1 × 53.4 um | 2942 um² | no violation, 37 devices match | 202.6 fF | `layout/ctia.py` | `doc/ctia-layout.png` |
+| `comparator` | 22.2 × 22.5 um | 500 um² | no violation, 45 devices match | 66.2 fF | `layout/comparator.py` | `doc/comparator-layout.png` |
+
+The figures are from `signoff run` of `signoff/ctia.toml` and `signoff/comparator.toml`.
+
+Each script places the kit's PCells (SG13_dev) and draws its own wiring, and `make layout` writes the GDS into
+`build/gds/`. Both cells carry vss as a Metal1 rail along the bottom edge and vdd along the top, with their signal
+ports on the side edges, so that the comparator abuts the CTIA's right edge, where `out` leaves. The OTA's input
+pair is a cross-coupled quad, and the comparator is mirrored about its centre line, with its input quad
+cross-coupled and its gate and latch crossings twisted. Cint is one cap_cmim over the OTA.
 
 ## Blocks
 
@@ -63,7 +87,7 @@ and `supply` under 20 s each.
 | `ctia` | `cells/ctia.spice` | OTA, Cint (cap_cmim, 4 pF), CMOS reset switch and its driver |
 | `comparator` | `cells/comparator.spice` | StrongARM latch with sampled inputs, buffered NAND SR latch, strobe buffer |
 | `dac` | `cells/dac.spice` | NMOS binary sink array, PMOS fixed source of 31.5 units, switched half unit, steering switches, code drivers |
-| `column` | `cells/column.spice` | the three blocks wired as the channel, with estimated wire loads |
+| `column` | `cells/column.spice` | the three blocks wired as the channel, with estimated loads of the wires between them |
 | `column_ctrl` | `rtl/column_ctrl.sv` | settle interval, slot and frame timing, per-pixel SAR, 16 × 6-bit code store, limit flags |
 
 ## Pins
@@ -106,28 +130,43 @@ listed in `signoff/pending`, which `signoff run` prints.
 | Bench | Deck | Figures |
 |---|---|---|
 | `column` | `benches/column.sp` | `residual_mv`, `frames`, `pixels_ok`: whole channel from power-up, 16 pixels, 8 frames |
+| `column_near` | `benches/column_near.sp` | the same with every detector error within 0.1 nA of a decision threshold (`benches/pixels_near.spice`) |
 | `late_cal` | `benches/late_cal.sp` | `residual_mv` with `cal` 50 ms after reset and pixel 0 at −3 nA |
+| `decisions` | `benches/decisions.sp` | `count`, `wrong`, `near`: 121 comparator decisions in the channel, out stepped by 0.1 mV across the threshold |
 | `supply` | `benches/supply.sp` | `analog_ua` over two slots of frame 1: the analog blocks alone, so `current_ua` waits for the controller on transistors |
 | `ota` | `benches/ota.sp` | `gain_db`, `pm_deg` with Cint in feedback and the comparator as load |
 | `comparator` | `benches/comparator.sp` | `offset_mv` by a binary search, one value a mismatch sample |
 | `dac` | `benches/dac.sp` | `min_step_lsb`, `span_na`, `lsb_na`, `dnl_lsb` from a 64-code sweep |
+| `dac_loop` | `benches/dac_loop.sp` | `peaking_db`, the reference loop's closed-loop peaking from iref to the gate line |
 | `noise` | `benches/noise.sp` | `output_mv` at both end codes, an estimate from .noise |
 
-The channel benches share `benches/channel.spice`: the supply, vmid and both references ramp from zero, the
-controller runs in Icarus through ngspice's d_cosim, and its outputs reach the blocks through 5 kΩ with 2 ns
-edges. The bolometer array (`benches/array.spice`) follows R(T) = R(T0)(1 + α(T − T0)) with its own thermal
-node for each detector, and the static errors are `.param` lines in `benches/pixels.spice`.
+`signoff/ctia.toml` and `signoff/comparator.toml` are the configurations of the drawn cells (kind analog). They
+judge DRC in the kit's KLayout deck, LVS and extraction, and run the `ota` and `comparator` benches on the
+extracted cell, with the other blocks' schematics as loads. `signoff/column.toml` simulates the same extracted
+netlists through the cells' `layout` keys. Each configuration plants a fault of its own: a wire of the CTIA's
+input quad drawn to the wrong net (caught by LVS), and a DAC bit drawn with 14 units instead of 16 (caught by
+`dac_monotonic`).
 
-The measurement code in `olari/` (raw files, sampling at the strobe, convergence, DNL, noise weighting) is
-tested by `pytest` on synthetic ramps of known slope and on truncated and garbled files.
+The channel benches share `benches/channel.spice`: the supply, vmid and both references ramp from zero
+(`benches/power_up.spice`), the controller runs in Icarus through ngspice's d_cosim, and its outputs reach the
+blocks through 5 kΩ with 2 ns edges. The bolometer array (`benches/array.spice`) follows
+R(T) = R(T0)(1 + α(T − T0)) with its own thermal node for each detector, and the static errors are `.param` lines
+in `benches/pixels.spice`. `benches/strobe_steps.spice` puts a breakpoint every 0.5 ns for 10 ns after each
+strobe edge. The kit's MOS models reach ngspice through OSDI without per-iteration voltage limiting, and a
+longer step across the latch's decision could drive a Newton iterate to NaN (`doc/notes/column-slow-stall.md`).
+
+The measurement code in `olari/` (raw files, sampling at the strobe, convergence, decisions and their threshold,
+DNL, noise weighting) is tested by `pytest` on synthetic ramps of known slope and on truncated and garbled files.
 
 ## Use
 
 | Command | What it does |
 |---|---|
+| `make layout` | the drawn cells' GDS in `build/gds/` |
 | `make calibrate` | the whole channel at the typical corner, with its pixel table (`CORNER=slow` for another) |
-| `make test` | `pytest`, then `signoff run` on each configuration in `signoff/` |
-| `make column-mismatch` | a whole-channel mismatch sample, recorded in `doc/runs/` |
+| `make test` | `pytest`, then `signoff run` on each configuration in `signoff/`, side by side on the machine's cores |
+| `make column-mismatch` | two whole-channel mismatch samples at tt, recorded in `doc/runs/column-mismatch.txt` |
+| `make crossed-corners` | the block benches at the crossed corners of `corners/crossed.toml`, recorded in `doc/runs/crossed-corners.txt` |
 
 Python 3.11 with numpy, scipy, pytest and matplotlib is used (`requirements.txt`). `.ci/run` installs them and
 calls `make test`.
@@ -136,3 +175,4 @@ calls `make test`.
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the test that covers it.
 - `doc/notes/`: design failures met so far, each with its cause and fix.
+- `doc/runs/`: records of the runs too long for CI, each written by its make target.
