@@ -71,7 +71,8 @@ a `dac` sample about 8 s, and `ota`, `dac_loop`, `noise` and `supply` under 20 s
 | `ctia` | 55.1 × 53.4 um | 2942 um² | no violation, 37 devices match | 202.6 fF | `layout/ctia.py` | `doc/ctia-layout.png` |
 | `comparator` | 22.2 × 22.5 um | 500 um² | no violation, 45 devices match | 66.2 fF | `layout/comparator.py` | `doc/comparator-layout.png` |
 
-The figures are from `signoff run` of `signoff/ctia.toml` and `signoff/comparator.toml`.
+The figures are from `signoff run` of `signoff/ctia.toml` and `signoff/comparator.toml`, and the pictures were made
+from the GDS by `layout/png.py`.
 
 Each script places the kit's PCells (SG13_dev) and draws its own wiring, and `make layout` writes the GDS into
 `build/gds/`. Both cells carry vss as a Metal1 rail along the bottom edge and vdd along the top, with their signal
