@@ -43,11 +43,17 @@ def bits(time, vectors, instants, threshold):
     return value
 
 
-def decisions(plot, vdd, start=0.0):
-    """One Decision for each rising edge of the strobe after start, in order."""
+def transient_time(plot):
+    """The plot's time vector, which must rise."""
     time = plot.scale.real
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise ValueError("the transient's time vector does not rise")
+    return time
+
+
+def decisions(plot, vdd, start=0.0):
+    """One Decision for each rising edge of the strobe after start, in order."""
+    time = transient_time(plot)
     half = vdd / 2
     edges = rising_edges(time, plot["v(strobe)"].real, half)
     edges = edges[edges > start]

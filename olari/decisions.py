@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import post, rawfile
-from .channel import at, rising_edges
+from .channel import at, rising_edges, transient_time
 
 MARGIN_MV = 1.0
 NEAR_MV = 0.1
@@ -19,9 +19,7 @@ def falling_edges(time, signal, threshold):
 def read(plot, vdd, settle=50e-9):
     """Input (out - vmid at the strobe's rising edge, in mV) and decision level (dec / vdd just before the
     strobe falls) of every complete strobe."""
-    time = plot.scale.real
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise ValueError("the transient's time vector does not rise")
+    time = transient_time(plot)
     strobe = plot["v(strobe)"].real
     rises = rising_edges(time, strobe, vdd / 2)
     falls = falling_edges(time, strobe, vdd / 2)
