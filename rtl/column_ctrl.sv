@@ -7,7 +7,8 @@
 `timescale 1ns / 1ps
 
 module column_ctrl #(
-    parameter int SETTLE_CLOCKS = 32
+    parameter int SETTLE_CLOCKS = 32,
+    parameter int PIXELS = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,6 +37,23 @@ module column_ctrl #(
     SCAN
   } state_t;
 
+  // registered outputs, cleared together by rst_n and by each new cal
+  typedef struct packed {
+    logic [3:0] row;
+    logic [5:0] code;
+    logic round;
+    logic reset;
+    logic strobe;
+    logic row_en;
+    logic done;
+    logic limit;
+  } outputs_t;
+
+  localparam outputs_t IDLE_OUTPUTS = {4'd0, 6'd32, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+
+  outputs_t outputs;
+  assign {row, code, round, reset, strobe, row_en, done, limit} = outputs;
+
   state_t state;
   logic [1:0] cal_sync;
   logic cal_seen;
@@ -43,8 +61,8 @@ module column_ctrl #(
   logic [3:0] phase;
   logic [3:0] pixel;
   logic [2:0] frame;
-  logic [5:0] codes[16];
-  logic [15:0] limits;
+  logic [PIXELS-1:0][5:0] codes;
+  logic [PIXELS-1:0] limits;
 
   // synchroniser and edge detect
   always_ff @(posedge clk or negedge rst_n) begin
@@ -66,8 +84,8 @@ module column_ctrl #(
   endfunction
 
   wire end_of_slot = phase == SLOT_CLOCKS - 4'd1;
-  wire last_pixel = pixel == 4'd15;
-  wire [3:0] next_pixel = pixel + 4'd1;
+  wire last_pixel = pixel == 4'(PIXELS - 1);
+  wire [3:0] next_pixel = last_pixel ? 4'd0 : pixel + 4'd1;
   wire [2:0] next_frame = last_pixel && frame != READOUT_FRAME ? frame + 3'd1 : frame;
 
   // the decision of the slot now ending, applied to the bit under trial
@@ -83,34 +101,20 @@ module column_ctrl #(
       pixel <= '0;
       frame <= '0;
       limits <= '0;
-      for (int index = 0; index < 16; index++) codes[index] <= 6'd0;
-      row <= '0;
-      code <= 6'd32;
-      round <= 1'b0;
-      reset <= 1'b1;
-      strobe <= 1'b0;
-      row_en <= 1'b0;
-      done <= 1'b0;
-      limit <= 1'b0;
+      codes <= '0;
+      outputs <= IDLE_OUTPUTS;
     end else if (start) begin
       state <= SETTLE;
       settle_count <= '0;
       limits <= '0;
-      for (int index = 0; index < 16; index++) codes[index] <= 6'd0;
-      row <= '0;
-      code <= 6'd32;
-      round <= 1'b0;
-      reset <= 1'b1;
-      strobe <= 1'b0;
-      row_en <= 1'b0;
-      done <= 1'b0;
-      limit <= 1'b0;
+      codes <= '0;
+      outputs <= IDLE_OUTPUTS;
     end else begin
       case (state)
         IDLE: begin
-          reset <= 1'b1;
-          strobe <= 1'b0;
-          row_en <= 1'b0;
+          outputs.reset <= 1'b1;
+          outputs.strobe <= 1'b0;
+          outputs.row_en <= 1'b0;
         end
 
         SETTLE: begin
@@ -120,28 +124,28 @@ module column_ctrl #(
             phase <= '0;
             pixel <= '0;
             frame <= '0;
-            row <= '0;
-            code <= trial(6'd0, 3'd0);
-            round <= 1'b1;
-            row_en <= 1'b1;
+            outputs.row <= '0;
+            outputs.code <= trial(6'd0, 3'd0);
+            outputs.round <= 1'b1;
+            outputs.row_en <= 1'b1;
           end
         end
 
         SCAN: begin
           phase <= end_of_slot ? '0 : phase + 4'd1;
-          reset <= end_of_slot || phase < RESET_CLOCKS - 4'd1;
-          strobe <= phase == COMPARE_CLOCK - 4'd1;
+          outputs.reset <= end_of_slot || phase < RESET_CLOCKS - 4'd1;
+          outputs.strobe <= phase == COMPARE_CLOCK - 4'd1;
           if (end_of_slot) begin
             // store the decision, then set up the next slot while the CTIA is held
             if (frame < CONFIRM_FRAME) codes[pixel] <= decided;
             if (frame == CONFIRM_FRAME) limits[pixel] <= at_limit;
-            if (frame == CONFIRM_FRAME && last_pixel) done <= 1'b1;
+            if (frame == CONFIRM_FRAME && last_pixel) outputs.done <= 1'b1;
             pixel <= next_pixel;
             frame <= next_frame;
-            row <= next_pixel;
-            code <= trial(codes[next_pixel], next_frame);
-            round <= next_frame < CONFIRM_FRAME;
-            limit <= limits[next_pixel];
+            outputs.row <= next_pixel;
+            outputs.code <= trial(codes[next_pixel], next_frame);
+            outputs.round <= next_frame < CONFIRM_FRAME;
+            outputs.limit <= limits[next_pixel];
           end
         end
 
