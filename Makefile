@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet test pytest signoff clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -19,7 +19,18 @@ build/rtl/column_ctrl.vvp: rtl/column_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-rtl: build/rtl/column_ctrl.vvp
+# controller on the kit's standard cells, for the supply bench
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+build/rtl/column_ctrl.synth.json: rtl/synth.tcl rtl/column_ctrl.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+build/rtl/column_ctrl.spice: build/rtl/column_ctrl.synth.json olari/netlist.py
+	$(PYTHON) -m olari.netlist $< $(STDCELL_SPICE) $@ --top column_ctrl \
+	  --ports clk rst_n cal dec row code round reset strobe row_en done limit
+
+rtl: build/rtl/column_ctrl.vvp build/rtl/column_ctrl.spice
 
 # drawn core: each script places the kit's PCells and draws its own wiring
 build/gds/%.gds: layout/%.py layout/kit.py
@@ -49,6 +60,31 @@ crossed-corners: deps rtl layout
 	  $(SIGNOFF) sim corners/crossed.toml ota comparator dac dac_loop decisions --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/crossed; \
 	  echo; cat build/signoff/crossed/spec/table.md; \
 	} > doc/runs/crossed-corners.txt 2>&1; status=$$?; cat doc/runs/crossed-corners.txt; exit $$status
+
+# datasheet plots, each from its own runs; the model's calibrations use the block parameters of each corner
+DATASHEET_RUNS := build/signoff/datasheet
+DATASHEET_TABLES := build/datasheet
+DATASHEET_SETS ?= 100
+datasheet: deps rtl layout
+	$(SIGNOFF) sim signoff/column.toml ota dac model --corner tt,slow,fast --samples 0 -j $(JOBS) --out $(DATASHEET_RUNS)
+	@mkdir -p $(DATASHEET_TABLES)
+	for run in tt:27 slow:0 fast:70; do \
+	  corner=$${run%:*}; params=$(DATASHEET_RUNS)/spec/model/$$corner/model_params.txt; \
+	  $(PYTHON) -m olari.model run --params $$params --errors benches/pixels.spice \
+	    --tsub 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 --out $(DATASHEET_TABLES)/model-tsub-$$corner.csv || exit 1; \
+	  $(PYTHON) -m olari.model run --params $$params --random $(DATASHEET_SETS) --seed 1 --tsub $${run#*:} \
+	    --out $(DATASHEET_TABLES)/model-random-$$corner.csv || exit 1; \
+	done
+	$(PYTHON) -m olari.plots ota $(DATASHEET_RUNS) doc/ota-loop.png \
+	  --caption "make datasheet: bench ota of signoff sim signoff/column.toml --corner tt,slow,fast --samples 0"
+	$(PYTHON) -m olari.plots dac $(DATASHEET_RUNS) doc/dac-transfer.png \
+	  --caption "make datasheet: bench dac of signoff sim signoff/column.toml --corner tt,slow,fast --samples 0"
+	$(PYTHON) -m olari.plots tsub $(DATASHEET_TABLES) doc/model-substrate.png \
+	  --caption "make datasheet: python3 -m olari.model run, errors of benches/pixels.spice, parameters of the model bench"
+	$(PYTHON) -m olari.plots histogram $(DATASHEET_TABLES) doc/model-histogram.png \
+	  --caption "make datasheet: python3 -m olari.model run --random $(DATASHEET_SETS) --seed 1, substrate at the corner temperature"
+	klayout -zz -r layout/png.py -rd gds=build/gds/ctia.gds -rd png=doc/ctia-layout.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/comparator.gds -rd png=doc/comparator-layout.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -66,5 +66,10 @@ meas ac crossover when loop_gain=0 cross=last
 meas ac phase_at_crossover find loop_phase at=crossover
 let margin = 180 + phase_at_crossover
 echo pm_deg = $&margin
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.txt loop_gain loop_phase ota_gain
 .endc
 .end

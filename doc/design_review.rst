@@ -47,7 +47,11 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - serious
      - The model takes the CTIA's output at zero net input and the detector ramp from block simulations, and
        agreement is judged only for errors at least 0.2 LSB from every threshold.
-     - Pending: the model and its ``model_agreement`` row are not built yet.
+     - Row ``model_agreement`` at every corner (``model`` bench). The bench takes the DAC levels, the CTIA's
+       gain and pedestal and the comparator's offset from its own block runs, places two detector errors of
+       opposite sign about 0.49 LSB from the nearest threshold, and runs them on the model and on the
+       transistors. They agree to 0.03, 0.03 and 0.12 mV at tt, slow and fast (signoff sim of the model bench),
+       with the same codes.
    * - R5
      - At 0 C, gm/I rises and a 40 um² unit's current spread puts ±0.5 LSB of DNL at only 3.1 sigma.
      - moderate
@@ -64,10 +68,11 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - The controller runs in Icarus in the benches, so its current (about 0.55 uA) is missing from the
        supply figure, and the 3 uA stretch row would print as met.
      - moderate
-     - The supply bench must run the synthesised controller on the kit's standard cells for two slots.
-       Until then it prints only the analog blocks' share (``supply.analog_ua``) and no ``current_ua``.
-     - Pending: the rows ``supply`` and ``supply_stretch`` stay unmeasured, and ``column:spec:supply`` stands in
-       ``signoff/pending``, until the controller is on transistors.
+     - The supply bench runs the controller synthesised onto the kit's standard cells (``rtl/synth.tcl``) as
+       transistors beside the analog blocks, for the first two slots of frame 1, each starting from the state
+       that Icarus finds on the gate netlist.
+     - Rows ``supply`` and ``supply_stretch`` (``supply`` bench, tt): 2.29 uA, of which the controller draws
+       0.47 uA (scratch run of ``olari.supply`` at tt). ``doc/notes/supply-transistor-controller.md``.
    * - R8
      - Static errors of ±29.5 nA plus +0.25 nA of self-heating never apply -30 nA.
      - moderate
@@ -79,8 +84,10 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - moderate
      - The flag marks end-code pixels whose frame-7 decision still points outward, and the datasheet says that
        this includes the last half LSB.
-     - The ``limit`` output of ``rtl/column_ctrl.sv``. Its check in the controller's self-checking bench is
-       pending.
+     - Row ``logic_bench``: the controller's testbench (``benches/logic/column_ctrl_tb.sv``) checks the flag
+       for pixels beyond ±31.5 LSB, in the last half LSB and at in-range end codes, against its own ideal
+       search. The planted fault ``tests/faults/ctrl_limit_sign.patch`` (flag at code 0 on the wrong decision)
+       is caught there.
    * - S1
      - The idle controller always addresses some row, so a pixel left selected before ``cal`` self-heats by
        about 2 K and reads 4 nA high in frame 1. With an error of -3 nA it keeps bit 5 and ends at code 32

@@ -52,7 +52,12 @@ stays a schematic, as the specification sets.
 | dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.444 (sample 21) | – | – | schematic | bench `dac`, 30 mismatch samples |
 | dac_loop_peaking (own row) | ≤ 2.3 dB | 1.14 | 1.46 | 1.79 | schematic | bench `dac_loop` |
 | noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.446 | – | – | extracted core, DAC schematic | bench `noise` |
-| model_agreement, logic_bench, logic_reset, flow_* | see the specification | unmet: not built yet (pending) | | | | |
+| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.03 | 0.03 | 0.12 | model against extracted core, DAC schematic | bench `model` |
+| logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
+| logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
+| flow_violations (`flow.violations`) | 0 | 0 | – | – | routed controller | bench `flow` |
+| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 7997.57 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
+| flow_hold_slack (`flow.hold_slack_ns`) | ≥ 0 ns | 0.106 (fast) | – | – | routed controller, 5 % derate | bench `flow` |
 
 A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/runs/column-mismatch.txt`
 (design review R3). On the extracted core with every device mismatched, sample 1 ends at 19.17 mV and sample 2
@@ -123,7 +128,8 @@ the range.
 ## Verification
 
 Every figure is judged by `signoff`, the project's sign-off command, which this project needs on the machine
-(with ngspice, Icarus Verilog and the SG13G2 kit under `$PDK_ROOT`). Only a run whose last line reads
+(with ngspice, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME` and the SG13G2
+kit under `$PDK_ROOT`). Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `signoff/column.toml` lists the cells, benches and the project's own rows, and it
 includes the specification's locked rows from `signoff/column.limits.toml`. What is not met or not built yet is
 listed in `signoff/pending`, which `signoff run` prints.
@@ -134,7 +140,10 @@ listed in `signoff/pending`, which `signoff run` prints.
 | `column_near` | `benches/column_near.sp` | the same with every detector error within 0.1 nA of a decision threshold (`benches/pixels_near.spice`) |
 | `late_cal` | `benches/late_cal.sp` | `residual_mv` with `cal` 50 ms after reset and pixel 0 at −3 nA |
 | `decisions` | `benches/decisions.sp` | `count`, `wrong`, `near`: 121 comparator decisions in the channel, out stepped by 0.1 mV across the threshold |
-| `supply` | `benches/supply.sp` | `analog_ua` over two slots of frame 1: the analog blocks alone, so `current_ua` waits for the controller on transistors |
+| `supply` | `benches/supply_slot.sp`, `olari/supply.py` | `current_ua`, `controller_ua`, `analog_ua` over two slots of frame 1, with the synthesised controller on the kit's standard cells |
+| `model` | `olari/model.py`, `benches/model_*.sp`, `model/column_model.sv` | `agreement_mv`: DAC, CTIA and comparator simulated for the model's parameters, then two pixels on the model and on transistors |
+| `logic` | `benches/logic/` | `failures` of the controller's testbench around the model, and `unknown_outputs` of its reset test, in Icarus |
+| `flow` | `flow/` | `violations`, `setup_slack_ns`, `hold_slack_ns` of the controller after the stock OpenROAD flow, timed by OpenSTA at the slow and fast corners with a 5 % derate |
 | `ota` | `benches/ota.sp` | `gain_db`, `pm_deg` with Cint in feedback and the comparator as load |
 | `comparator` | `benches/comparator.sp` | `offset_mv` by a binary search, one value a mismatch sample |
 | `dac` | `benches/dac.sp` | `min_step_lsb`, `span_na`, `lsb_na`, `dnl_lsb` from a 64-code sweep |
@@ -144,20 +153,28 @@ listed in `signoff/pending`, which `signoff run` prints.
 `signoff/ctia.toml` and `signoff/comparator.toml` are the configurations of the drawn cells (kind analog). They
 judge DRC in the kit's KLayout deck, LVS and extraction, and run the `ota` and `comparator` benches on the
 extracted cell, with the other blocks' schematics as loads. `signoff/column.toml` simulates the same extracted
-netlists through the cells' `layout` keys. Each configuration plants a fault of its own: a wire of the CTIA's
-input quad drawn to the wrong net (caught by LVS), and a DAC bit drawn with 14 units instead of 16 (caught by
-`dac_monotonic`).
+netlists through the cells' `layout` keys. Four faults are planted, each a patch that signoff applies to a copy:
+a wire of the CTIA's input quad drawn to the wrong net (caught by LVS in `signoff/ctia.toml`), a DAC bit drawn
+with 14 units instead of 16 (caught by `dac_monotonic`), the code bus reversed between the controller's nets and
+the DAC in `cells/column.spice` (caught by `model_agreement`), and the limit flag at code 0 taken from the
+wrong decision in `rtl/column_ctrl.sv` (caught by `logic_bench`).
 
 The channel benches share `benches/channel.spice`: the supply, vmid and both references ramp from zero
-(`benches/power_up.spice`), the controller runs in Icarus through ngspice's d_cosim, and its outputs reach the
-blocks through 5 kΩ with 2 ns edges. The bolometer array (`benches/array.spice`) follows
+(`benches/power_up.spice`), the controller runs in Icarus through ngspice's d_cosim
+(`benches/controller_cosim.spice`), and its outputs reach the blocks through 5 kΩ with 2 ns edges. The supply
+bench instead runs the controller synthesised by `rtl/synth.tcl` on the kit's standard-cell SPICE, written by
+`olari/netlist.py`. A run from power-up through the settle interval would take over an hour on its 9,500
+devices, so each of the two slots of frame 1 starts from the channel's operating point with the controller in
+the state that Icarus finds on its gate netlist, and the two slots run side by side
+(`doc/notes/supply-transistor-controller.md`). The bolometer array (`benches/array.spice`) follows
 R(T) = R(T0)(1 + α(T − T0)) with its own thermal node for each detector, and the static errors are `.param` lines
 in `benches/pixels.spice`. `benches/strobe_steps.spice` puts a breakpoint every 0.5 ns for 10 ns after each
 strobe edge. The kit's MOS models reach ngspice through OSDI without per-iteration voltage limiting, and a
 longer step across the latch's decision could drive a Newton iterate to NaN (`doc/notes/column-slow-stall.md`).
 
 The measurement code in `olari/` (raw files, sampling at the strobe, convergence, decisions and their threshold,
-DNL, noise weighting) is tested by `pytest` on synthetic ramps of known slope and on truncated and garbled files.
+DNL, noise weighting, the model's parameters, the flow's reports, the gate netlist and the supply bench's
+presets) is tested by `pytest` on synthetic data with known answers and on truncated and garbled files.
 
 ## Use
 
@@ -168,12 +185,14 @@ DNL, noise weighting) is tested by `pytest` on synthetic ramps of known slope an
 | `make test` | `pytest`, then `signoff run` on each configuration in `signoff/`, side by side on the machine's cores |
 | `make column-mismatch` | two whole-channel mismatch samples at tt, recorded in `doc/runs/column-mismatch.txt` |
 | `make crossed-corners` | the block benches at the crossed corners of `corners/crossed.toml`, recorded in `doc/runs/crossed-corners.txt` |
+| `make datasheet` | the datasheet's plots in `doc/`, from runs of the `ota`, `dac` and `model` benches and of the model |
 
 Python 3.11 with numpy, scipy, pytest and matplotlib is used (`requirements.txt`). `.ci/run` installs them and
 calls `make test`.
 
 ## Documents
 
+- `doc/datasheet.md`: the channel's datasheet, with every row and its figure at each corner.
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the test that covers it.
 - `doc/notes/`: design failures met so far, each with its cause and fix.
 - `doc/runs/`: records of the runs too long for CI, each written by its make target.
