@@ -11,7 +11,7 @@ Column channel: one slot of frame 1 with the controller on standard cells, for t
 * and the slot runs for 13 clocks from t_window. The channel benches reach the same state through 36 clocks of
 * reset and settle interval, which the standard cells would make too slow to simulate, and an operating point
 * of the standard cells themselves did not converge (doc/notes/supply-transistor-controller.md).
-.param t_window = 40u
+.param t_window = 70u
 .param t_frame_start = {t_window - 1u}
 
 * supply and references, settled
@@ -61,7 +61,7 @@ save i(vsupply) i(vcontroller) v(strobe) v(dec) v(reset) v(row0) v(row1) v(code5
 * The step control of the channel benches, with the default trtol, because decisions in this bench are
 * hundreds of millivolts from the threshold. KLU, because the standard cells make the matrix some twenty
 * times larger than the channel's.
-option reltol=2e-3 rshunt=1e12 klu
+option reltol=1e-3 rshunt=1e12 klu
 tran 1u $&t_end 0 1u
 
 * one slot: 13 clocks, the slot's own strobe and its decision sampled at the next edge

@@ -7,9 +7,9 @@ and two slots of frame 1 (655 us, 65 clocks) had not finished after an hour of C
 first supply deck, which included the whole channel bench), too long for a bench that continuous integration
 runs on every landing.
 
-The bench therefore starts each slot in the state that the controller has 1 us after the slot's first edge,
-and runs the two slots of frame 1 as two runs side by side. Three ways to set that state were tried, each on
-slot 0 at tt with scratch copies of the deck:
+The bench therefore starts each slot in the state that the controller has 1 us after the slot's first edge, and
+runs the two slots of frame 1 as two runs side by side. Three ways to set that state were tried, each on slot 0
+at tt with scratch copies of the deck:
 
 | Start | Result |
 |---|---|
@@ -19,8 +19,9 @@ slot 0 at tt with scratch copies of the deck:
 | channel at its operating point, controller supply ramped in 5 us in one segment, preset currents | 'timestep too small' at 1.22 us, with the controller's supply near 0.3 V, where its latches first regenerate |
 
 The bench now takes the channel's operating point with the controller unpowered (its nodes all at 0 V, which
-Newton's method reaches at once), ramps the controller's own supply in 0.5 us segments to 10 us, as the channel benches ramp theirs, and
-starts each flop in its state with a bench-only current of 300 nA into one master node until 12 us. The states come from Icarus on the gate
-netlist with the kit's Verilog cell models, on the schedule of the channel benches. The channel then settles
-with the CTIA held in reset until the slot starts at 40 us. A scratch run of this start to 70 us took 4 min and held every output at
-its preset level, with out within 2.5 mV of vmid (tt).
+Newton's method reaches at once), ramps the controller's own supply in 0.5 us segments to 10 us, as the channel
+benches ramp theirs, and starts each flop in its state with a bench-only current of 300 nA into one master node
+until 12 us. The states come from Icarus on the gate netlist with the kit's Verilog cell models, on the schedule
+of the channel benches. The channel then settles with the CTIA held in reset until the slot starts at 70 us. A
+scratch run of this start to 70 us took 4 min and held every output at its preset level, with out within 2.5 mV
+of vmid (tt).
