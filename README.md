@@ -29,8 +29,10 @@ under trial. The DAC sources (31.5 − code + ½·round) LSB into `in`, with an 
 
 ## Results
 
-Figures of 2026-12-20, each from `signoff sim` of the bench named with the sources of this commit, and judged
-again by `signoff run` in `make test`, whose reports (`build/signoff/NAME/report.json`) are the record. The drawn
+Figures of 2026-12-20 and 2026-12-21, each from `signoff sim` of the bench named with the sources of this commit,
+and judged again by `signoff run` in `make test`, whose reports (`build/signoff/NAME/report.json`) are the record.
+The run of `.ci/run` on a fresh clone of this commit gave the same figures, with SIGNOFF PASS on all three
+configurations. The drawn
 core (`ctia`, `comparator`) is simulated from its extracted netlist in every bench that holds it, and the DAC
 stays a schematic, as the specification sets.
 
@@ -41,7 +43,7 @@ stays a schematic, as the specification sets.
 | convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
 | near_function (own row, `column_near.pixels_ok`) | 16 pixels, tt | 16, worst 15.54 mV | – | – | extracted core, DAC schematic | bench `column_near` |
 | late_cal_residual (own row, S1) | ≤ 40 mV, tt | 15.72 | – | – | extracted core, DAC schematic | bench `late_cal` |
-| supply (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | unmet: not measured, analog blocks alone 1.80 uA, controller not on transistors (pending, R7) | – | – | extracted core, DAC schematic | bench `supply` |
+| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.29, of which the controller 0.47 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
 | ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.91 | 70.17 | 69.03 | extracted core | bench `ota` in `column` and in `ctia` (69.90, 70.17, 69.00) |
 | ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.76 | 82.49 | 78.17 | extracted core | bench `ota` in `column` and in `ctia` (79.56, 82.13, 77.98) |
 | comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
@@ -67,7 +69,9 @@ corners, and every row held.
 
 CPU time of one run, measured with the runs above on a loaded machine: `column` and `column_near` about 6 to
 10 CPU-minutes a corner, `late_cal` about 11, `decisions` 3.5 to 6.5 a corner, a `comparator` sample about 18 s,
-a `dac` sample about 8 s, and `ota`, `dac_loop`, `noise` and `supply` under 20 s each.
+a `dac` sample about 8 s, `model` about 2 a corner, `supply` about 20 for each of its two slots, which run
+side by side, the OpenROAD flow about 7 (5 min of wall time on two threads), and `ota`, `dac_loop`, `noise` and
+`logic` under a minute each.
 
 ## Layout
 
@@ -95,6 +99,7 @@ cross-coupled and its gate and latch crossings twisted. Cint is one cap_cmim ove
 | `dac` | `cells/dac.spice` | NMOS binary sink array, PMOS fixed source of 31.5 units, switched half unit, steering switches, code drivers |
 | `column` | `cells/column.spice` | the three blocks wired as the channel, with estimated loads of the wires between them |
 | `column_ctrl` | `rtl/column_ctrl.sv` | settle interval, slot and frame timing, per-pixel SAR, 16 × 6-bit code store, limit flags |
+| `column_model` | `model/column_model.sv` | real-number model of the channel and the bolometer pair, run under `column_ctrl` in Icarus |
 
 ## Pins
 
@@ -161,16 +166,16 @@ wrong decision in `rtl/column_ctrl.sv` (caught by `logic_bench`).
 
 The channel benches share `benches/channel.spice`: the supply, vmid and both references ramp from zero
 (`benches/power_up.spice`), the controller runs in Icarus through ngspice's d_cosim
-(`benches/controller_cosim.spice`), and its outputs reach the blocks through 5 kΩ with 2 ns edges. The supply
-bench instead runs the controller synthesised by `rtl/synth.tcl` on the kit's standard-cell SPICE, written by
-`olari/netlist.py`. A run from power-up through the settle interval would take over an hour on its 9,500
-devices, so each of the two slots of frame 1 starts from the channel's operating point with the controller in
-the state that Icarus finds on its gate netlist, and the two slots run side by side
-(`doc/notes/supply-transistor-controller.md`). The bolometer array (`benches/array.spice`) follows
-R(T) = R(T0)(1 + α(T − T0)) with its own thermal node for each detector, and the static errors are `.param` lines
-in `benches/pixels.spice`. `benches/strobe_steps.spice` puts a breakpoint every 0.5 ns for 10 ns after each
-strobe edge. The kit's MOS models reach ngspice through OSDI without per-iteration voltage limiting, and a
-longer step across the latch's decision could drive a Newton iterate to NaN (`doc/notes/column-slow-stall.md`).
+(`benches/controller_cosim.spice`), and its outputs reach the blocks through 5 kΩ with 2 ns edges. The supply bench
+instead runs the controller synthesised by `rtl/synth.tcl` on the kit's standard-cell SPICE, written by
+`olari/netlist.py`. A run from power-up through the settle interval would take an estimated 45 to 100 CPU-minutes
+on its 8,800 devices, so each of the two slots of frame 1 starts from the channel's operating point with the
+controller in the state that Icarus finds on its gate netlist, and the two slots run side by side
+(`doc/notes/supply-transistor-controller.md`). The bolometer array (`benches/array.spice`) follows R(T) = R(T0)(1 +
+α(T − T0)) with its own thermal node for each detector, and the static errors are `.param` lines in
+`benches/pixels.spice`. `benches/strobe_steps.spice` puts a breakpoint every 0.5 ns for 10 ns after each strobe
+edge. The kit's MOS models reach ngspice through OSDI without per-iteration voltage limiting, and a longer step
+across the latch's decision could drive a Newton iterate to NaN (`doc/notes/column-slow-stall.md`).
 
 The measurement code in `olari/` (raw files, sampling at the strobe, convergence, decisions and their threshold,
 DNL, noise weighting, the model's parameters, the flow's reports, the gate netlist and the supply bench's

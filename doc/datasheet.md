@@ -114,7 +114,7 @@ analog blocks. The controller's share is 0.47 uA, and the analog blocks draw 1.8
 DAC reference leg and fixed source, comparator and drivers). Bench bolometer and reference currents are not
 included. Each slot starts from the channel's operating point with the controller in the state that Icarus
 finds on its gate netlist at that point of the schedule (`doc/notes/supply-transistor-controller.md`), because a
-run of its 9,500 devices from power-up would take over an hour.
+run of its 8,800 devices from power-up would take an estimated 45 to 100 CPU-minutes.
 
 ## Calibration over substrate temperature and detector errors
 

@@ -15,5 +15,5 @@ NaN under `set ngdebug`. The step before had run from 29.8 to 30.2 us, across th
 the adc_bridge saw the crossing only at 30.2 us and the controller's edge started 1 ns later from an
 operating point that ngspice had not stepped into. The kit's MOS models have no voltage limiting through
 OSDI (`column-slow-stall.md`), and the Newton iterates ran away. The controller's clock is now a pulse source
-of its own with the bench clock's timing (edges centred on 5 us + n·10 us), whose corners are breakpoints, so
-every edge starts on a short step. A scratch copy of the bench ran 60 us with it, through eleven edges.
+of its own, whose corners are breakpoints, so every edge starts on a short step. A scratch copy of that
+whole-channel deck with such a clock ran its first 60 us, through eleven edges.

@@ -1,15 +1,15 @@
 # Supply bench with the controller on standard cells
 
-The synthesised controller is 744 standard cells, about 9,500 MOS devices, against some 300 in the analog
+The synthesised controller is 744 standard cells, about 8,800 MOS devices, against some 300 in the analog
 blocks. With the kit's PSP model through OSDI, one Newton iteration of that matrix costs about 0.1 s, and a
 clock edge costs 40 to 110 time points. A run from power-up through the 36 clocks of reset and settle interval
-and two slots of frame 1 (655 us, 65 clocks) had not finished after an hour of CPU time (signoff sim of the
-first supply deck, which included the whole channel bench), too long for a bench that continuous integration
-runs on every landing.
+and two slots of frame 1 (655 us, 65 clocks) had given no result after 97 CPU-minutes, when it was stopped
+(signoff sim of the first supply deck, which included the whole channel bench), too long for a bench that
+continuous integration runs on every landing.
 
 The bench therefore starts each slot in the state that the controller has 1 us after the slot's first edge, and
-runs the two slots of frame 1 as two runs side by side. Three ways to set that state were tried, each on slot 0
-at tt with scratch copies of the deck:
+runs the two slots of frame 1 as two runs side by side. Four ways to start a slot were tried, each on slot 0 at
+tt with scratch copies of the deck:
 
 | Start | Result |
 |---|---|
@@ -25,3 +25,6 @@ until 12 us. The states come from Icarus on the gate netlist with the kit's Veri
 of the channel benches. The channel then settles with the CTIA held in reset until the slot starts at 70 us. A
 scratch run of this start to 70 us took 4 min and held every output at its preset level, with out within 2.5 mV
 of vmid (tt).
+
+The controller's supply is a second source at the same voltage as the channel's, only so that the controller can
+start later than the channel. The bench adds the two currents, which is the current of the channel's one supply.
