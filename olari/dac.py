@@ -1,34 +1,19 @@
 """Static figures of the trim DAC from a code sweep."""
 
-import math
 import os
 from pathlib import Path
 
 import numpy as np
 
 from . import post
+from .text import word_number_lines
 
 CODES = 64
 
 
 def read_sweep(path):
     """Codes and the currents that the DAC sources into `in` (A), from lines 'code current'."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split()
-        try:
-            code, current = int(words[0]), float(words[1])
-        except (IndexError, ValueError):
-            raise ValueError(f"{path}:{number}: expected 'code current', read {line[:60]!r}") from None
-        if len(words) != 2 or not math.isfinite(current):
-            raise ValueError(f"{path}:{number}: expected 'code current', read {line[:60]!r}")
-        rows.append((code, current))
+    rows = [(code, current) for _, code, current in word_number_lines(path, "code current", first=int)]
     codes = [code for code, _ in rows]
     if codes != list(range(CODES)):
         raise ValueError(f"{path}: codes must run 0 to {CODES - 1} once each, in order; read {len(codes)} lines")

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import channel, post, rawfile
+from .text import word_number_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
@@ -38,24 +39,8 @@ class ModelError(ValueError):
 
 def read_dac_levels(path):
     """The 128 currents (nA) that the DAC sources into `in`, by index code + 64*round, from lines 'index current'."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError
-            index, current = int(words[0]), float(words[1])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: expected 'index current', read {line[:60]!r}") from None
-        if not math.isfinite(current):
-            raise ModelError(f"{path}:{number}: current is not finite")
-        rows.append((index, current * 1e9))
+    rows = [(index, current * 1e9)
+            for _, index, current in word_number_lines(path, "index current", ModelError, int)]
     if [index for index, _ in rows] != list(range(ENTRIES)):
         raise ModelError(f"{path}: indices must run 0 to {ENTRIES - 1} once each, in order; read {len(rows)} lines")
     levels = np.array([current for _, current in rows])
@@ -138,21 +123,8 @@ def write_params(path, params, comments=()):
 
 def read_params(path):
     """The parameter file as the model reads it: every key once, no other keys."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
     values, dac = {}, {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError
-            key, value = words[0], float(words[1])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: expected 'key value', read {line[:60]!r}") from None
+    for number, key, value in word_number_lines(path, "key value", ModelError):
         match = re.fullmatch(r"dac_na_(0|[1-9]\d*)", key)
         target, name = (dac, int(match.group(1))) if match else (values, key)
         if not match and key not in NAMES or match and name >= ENTRIES:
