@@ -136,15 +136,16 @@ from every decision threshold. Model and transistors find the same codes, and th
 
 `doc/model-substrate.png` calibrates the 16 pixels of the channel bench (errors from −30.25 to +29.75 nA, with
 self-heating) for a substrate from 0 to 70 C in 5 C steps. The bench holds the reference current at 1 uA at any
-substrate temperature, so the error hardly moves with it, and every residual stays within ±20 mV at every
-corner. A pixel whose error sits close to a decision threshold can land one code apart as the substrate moves,
-and its line then steps by about one LSB (one pixel at slow near 0 C and one at fast near 15 C).
+substrate temperature, so the error hardly moves with it, and every residual stays within ±20 mV at every corner
+(worst 14.2, 12.9 and 19.2 mV in the run of `make datasheet`). A pixel whose error sits close to a decision
+threshold can land one code apart as the substrate moves, and its line then steps by about one LSB (one pixel at
+slow near 0 C and one at fast near 15 C).
 
 ![Residual histogram over random detector errors, from the model](model-histogram.png)
 
 `doc/model-histogram.png` calibrates 100 seeded sets of 16 random errors within ±30 nA at each corner's
-temperature. The worst residuals are 15.5, 13.2 and 19.1 mV at tt, slow and fast, all within the stretch goal
-of ±20 mV. A mismatch sample of the whole channel on transistors (`make column-mismatch`) ended at 19.17 and
+temperature. The worst residuals in the run of `make datasheet` are 15.5, 13.2 and 19.1 mV at tt, slow and fast,
+all within the stretch goal of ±20 mV. A mismatch sample of the whole channel on transistors (`make column-mismatch`) ended at 19.17 and
 14.15 mV.
 
 ## Loop gain and DAC
