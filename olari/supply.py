@@ -14,7 +14,8 @@ from .netlist import NetlistError, port_nets, read_module
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = ("clk", "rst_n", "cal", "dec", "row", "code", "round", "reset", "strobe", "row_en", "done", "limit")
 FLOP = "sg13g2_dfrbpq_1"
-STDCELL_SPICE = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELL = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+STDCELL_SPICE = STDCELL / "spice/sg13g2_stdcell.spice"
 
 
 # bench schedule of the channel benches: clock edges at 5 us + k 10 us, rst_n at 20 us, cal at 40 us
@@ -32,7 +33,7 @@ class SupplyError(RuntimeError):
 
 def gate_verilog(module, name):
     """The gate netlist as structural Verilog, with instance and net names as olari.netlist gives them."""
-    names, directions, _ = port_nets(module, PORTS)
+    names, _, _ = port_nets(module, PORTS)
     ports = module["ports"]
     lines = [f"module {name} ("]
     declarations = []
@@ -125,7 +126,7 @@ def presets(module, folder, slots=2):
     names = flops(module)
     (folder / "column_ctrl_gates.v").write_text(gate_verilog(module, "column_ctrl_gates"))
     (folder / "preset.v").write_text(preset_bench(names, slots))
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    models = STDCELL / "verilog"
     compiled = folder / "preset.vvp"
     command = ["iverilog", "-g2012", "-gno-specify", "-o", str(compiled), str(folder / "preset.v"),
                str(folder / "column_ctrl_gates.v"), str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")]
@@ -207,7 +208,7 @@ def preset_netlist(controller, states, library):
 
 
 def run_slot(folder, slot, preset, controller, header, netlist):
-    """One slot from power-up; returns the run's log."""
+    """One slot, from the channel's operating point and the controller's preset start; returns the run's log."""
     _, states = preset
     folder = Path(folder) / f"slot{slot}"
     folder.mkdir(parents=True, exist_ok=True)
