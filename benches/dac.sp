@@ -17,6 +17,10 @@ iref 0 iref 35.2n
 rref iref 0 1g
 cref iref 0 1p
 
+* bias line, as the CTIA's bias diode sets it
+ibias_source 0 ibias 200n
+xbias_diode ibias ibias 0 0 sg13_lv_nmos w=1u l=4u
+
 * code counter, one code per hold after a settle interval
 * The sweep is a slow transient instead of one op per code. Operating points of
 * this cell cost 5 to 20 CPU seconds each and landed up to 0.2 nA apart with the
@@ -43,7 +47,7 @@ rcode1 code1src code1 5k
 rcode0 code0src code0 5k
 rround roundsrc round 5k
 
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd 0 dac
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd 0 dac
 
 .control
 save i(vammeter) i(vsupply)

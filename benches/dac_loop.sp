@@ -1,8 +1,9 @@
-DAC reference loop: closed-loop response from iref to the gate line
-* The reference loop (reference sinks, follower, gate line, rhigh and cap_cmim compensation) lies inside
-* the cell, so we drive it from its own input. The gate line's response to an AC current at iref peaks
-* where the loop's phase margin is small. The output current is no measure of it, since it is the
-* difference of the NMOS array and the PMOS fixed source, whose gate lines settle at different rates.
+DAC reference loops: closed-loop response of each gate line to a current at its reference drain
+* Both loops (NMOS reference with its sense pair and gate line, PMOS reference with its own) lie inside the
+* cell, so we drive each from its reference drain: iref for the NMOS loop, a test current into the PMOS
+* reference's drain for the PMOS loop. A gate line's response peaks where its loop's phase margin is
+* small. The output current is no measure of it, since it is the difference of the NMOS array and the
+* PMOS fixed source, whose gate lines settle at different rates.
 
 * supply and mid-scale
 vsupply supply 0 {vdd}
@@ -16,9 +17,13 @@ vammeter in vmid 0
 cline in 0 1p
 
 * reference current with the AC stimulus
-iref 0 iref dc 35.2n ac 1
+iref 0 iref dc 35.2n ac {nmos_ac}
 rref iref 0 1g
 cref iref 0 1p
+
+* bias line, as the CTIA's bias diode sets it
+ibias_source 0 ibias 200n
+xbias_diode ibias ibias 0 0 sg13_lv_nmos w=1u l=4u
 
 * code 63, round off
 vhigh high 0 {vdd}
@@ -31,7 +36,12 @@ rcode1 high code1 5k
 rcode0 high code0 5k
 rround low round 5k
 
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd 0 dac
+* test current into the PMOS reference's drain
+iprobe 0 xdac.pref dc 0 ac {pmos_ac}
+.param nmos_ac = 1
+.param pmos_ac = 0
+
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd 0 dac
 
 .control
 op
@@ -39,7 +49,27 @@ ac dec 50 1 100meg
 let gate = db(v(xdac.gn))
 meas ac gate_dc find gate at=1
 meas ac gate_peak max gate
-let peaking_db = gate_peak - gate_dc
+let nmos_peaking_db = gate_peak - gate_dc
+* kept as a variable, since the second analysis makes a new plot
+set nmos_peaking = $&nmos_peaking_db
+echo nmos_peaking_db = $&nmos_peaking_db
+
+alterparam nmos_ac = 0
+alterparam pmos_ac = 1
+reset
+op
+ac dec 50 1 100meg
+let gatep = db(v(xdac.gp))
+meas ac gatep_dc find gatep at=1
+meas ac gatep_peak max gatep
+let pmos_peaking_db = gatep_peak - gatep_dc
+echo pmos_peaking_db = $&pmos_peaking_db
+
+* the worse of the two loops
+let peaking_db = $nmos_peaking
+if pmos_peaking_db > $nmos_peaking
+  let peaking_db = pmos_peaking_db
+end
 echo peaking_db = $&peaking_db
 .endc
 .end

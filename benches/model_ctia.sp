@@ -58,7 +58,7 @@ cline in 0 1p
 * the channel's blocks and wire loads, as in the column cell
 xctia in out vmid ibias reset vdd 0 ctia
 xcomparator out vmid strobe dec vdd 0 comparator
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd 0 dac
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd 0 dac
 xwin in 0 cparasitic c=8f
 xwout out 0 cparasitic c=6f
 xwmid vmid 0 cparasitic c=20f

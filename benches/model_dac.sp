@@ -17,6 +17,10 @@ iref 0 iref 35.2n
 rref iref 0 1g
 cref iref 0 1p
 
+* bias line, as the CTIA's bias diode sets it
+ibias_source 0 ibias 200n
+xbias_diode ibias ibias 0 0 sg13_lv_nmos w=1u l=4u
+
 * code counter as in the dac bench, then the same 64 codes again with round on
 .param settle = 250u
 .param hold = 5u
@@ -38,7 +42,7 @@ rcode1 code1src code1 5k
 rcode0 code0src code0 5k
 rround roundsrc round 5k
 
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd 0 dac
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd 0 dac
 
 .control
 save i(vammeter)

@@ -42,7 +42,7 @@ rline in vmid 100meg noisy=0
 * channel blocks
 xctia in out vmid ibias reset vdd 0 ctia
 xcomparator out vmid strobe dec vdd 0 comparator
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd 0 dac
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd 0 dac
 cwire out 0 20f
 cdec dec 0 5f
 

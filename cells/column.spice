@@ -3,7 +3,7 @@
 .subckt column in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd vss
 xctia in out vmid ibias reset vdd vss ctia
 xcmp out vmid strobe dec vdd vss comparator
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd vss dac
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd vss dac
 
 * wire loads, estimated before layout
 * summing node: DAC output bus and the CTIA input, about 60 um of metal2

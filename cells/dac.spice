@@ -10,46 +10,64 @@ xm1 d g s b sg13_lv_nmos w=0.4u l=130u m={copies}
 
 * PMOS unit source, 1.1 nA
 * W/L = 1/800 and 50 um2 in one long device, for low white noise and the unit area of design review R3.
-* A larger unit leaks more gate current from the bias line and adds to its charge at power-up: from
-* 30 um2 to 50 um2 the array's mid-point moved by 0.3, 0.1 and 1.0 nA at tt, slow and fast (dac bench).
 .subckt dac_source d g s b copies=1
 xm1 d g s b sg13_lv_pmos w=0.25u l=200u m={copies}
 .ends dac_source
+
+* tail sink, a sixth of the channel's bias diode (w=1u l=4u at 200 nA) as six of its devices in series
+.subckt dac_tail d g s b
+xm1 d g n1 b sg13_lv_nmos w=1u l=4u
+xm2 n1 g n2 b sg13_lv_nmos w=1u l=4u
+xm3 n2 g n3 b sg13_lv_nmos w=1u l=4u
+xm4 n3 g n4 b sg13_lv_nmos w=1u l=4u
+xm5 n4 g n5 b sg13_lv_nmos w=1u l=4u
+xm6 n5 g s b sg13_lv_nmos w=1u l=4u
+.ends dac_tail
 
 .subckt dac_inv a y vdd vss
 xmn y a vss vss sg13_lv_nmos w=0.3u l=0.5u
 xmp y a vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 .ends dac_inv
 
-.subckt dac in vmid iref code5 code4 code3 code2 code1 code0 round vdd vss
+.subckt dac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd vss
 
-* reference, 32 units
+* sense amplifier tails, 33 nA each
+xtailn tailn ibias vss vss dac_tail
+xtailp_mirror tailp_bias ibias vss vss dac_tail
+xtailp_diode tailp_bias tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
+xtailp tailp tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
+
+* NMOS reference, 32 units
+* Its drain is held at vmid, where the sinks' drains sit, because the long units' current follows Vds by
+* 13 to 15 %/V. A drain two Vgs above ground made the LSB 3 to 7 % large and let it drift with
+* temperature and supply (doc/notes/dac-drift.md). The pair steers its tail into a 16-unit diode on the
+* gate line, so the line's gate current never comes out of iref.
 xref iref gn vss vss dac_sink copies=32
+xsensen_ref vss iref tailp vdd sg13_lv_pmos w=4u l=8u
+xsensen_mid gn vmid tailp vdd sg13_lv_pmos w=4u l=8u
+xdiode gn gn vss vss dac_sink copies=16
 
-* gate-source level shift
-* At ff and 70 C the gate line is below 5 kT/q, so a diode-connected reference
-* would run in triode while the sinks stay saturated. The follower lifts the
-* reference drain a Vgs above the gate line instead. Its source load is the
-* 32-unit leg that feeds the PMOS reference, so the shift costs no current.
-xfollow gp iref gn vss sg13_lv_nmos w=1u l=2u
-xleg gn gn vss vss dac_sink copies=32
+* NMOS loop compensation
+* 7.6 Mohm and 5.4 pF hold the closed-loop peaking under 2 dB over the corners (dac_loop bench).
+xcompr iref compmid vss rhigh w=0.5u l=2400u
+xcompc compmid gn cap_cmim w=60u l=60u
 
-* loop compensation
-* The follower loop rings without it. The series resistor adds a zero, so a
-* small capacitor is enough, and iref has little charge to deliver at power-up.
-* 3.8 Mohm holds the gate line's closed-loop peaking to 1.1 to 1.8 dB over the
-* corners, where 1.9 Mohm peaked by 2.7 dB at fast (dac_loop bench).
-xcompr iref compmid vss rhigh w=0.5u l=1200u
-xcompc compmid gn cap_cmim w=46u l=46u
+* PMOS reference, 32 units, fed by a 32-unit NMOS leg
+* Held at vmid by its own pair for the same reason. The other side's load sits near gp like the
+* diode, so that the two drains of the pair see the same voltage.
+xleg pref gn vss vss dac_sink copies=32
+xpref pref gp vdd vdd dac_source copies=32
+xsensep_ref pdump pref tailn vss sg13_lv_nmos w=2u l=4u
+xsensep_mid gp vmid tailn vss sg13_lv_nmos w=2u l=4u
+xsensep_load pdump pdump vdd vdd sg13_lv_pmos w=0.25u l=12.5u
+xpdiode gp gp vdd vdd dac_source copies=16
 
-* PMOS reference diode, 32 units
-xpdiode gp gp vdd vdd dac_source copies=32
+* PMOS loop compensation
+xcomppr pref compmidp vss rhigh w=0.5u l=3600u
+xcomppc compmidp gp cap_cmim w=65u l=65u
 
-* fixed source, 34.5 units for 31.5 LSB
-* Three extra units make up for the gate current that the PMOS bias line loses,
-* which otherwise left the array's mid-point 1.7, 2.6 and 4.6 nA below zero at
-* slow, tt and fast (dac bench, fixed source of 32.5 units).
-xfix in gp vdd vdd dac_source copies=34
+* fixed source, 31.5 units
+xfix in gp vdd vdd dac_source copies=31
 xhalfa halfmid gp vdd vdd dac_source
 xhalfb in gp halfmid vdd dac_source
 
@@ -60,16 +78,29 @@ xsrin in round_b roundout vdd sg13_lv_pmos w=0.15u l=0.13u
 xsrmid vmid round_buf roundout vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * binary sink array
-* Each bit is one instance of its units in parallel. The kit scales a copy's mismatch by 1/sqrt(m), so a bit's
-* current spreads as its independent units would, and the channel benches run with 13 devices a bit, not 13 a unit.
+* Bits of eight units or more are instances of four units each. The kit scales a copy's threshold and
+* mobility mismatch by 1/sqrt(m) but draws one width and one length error for the whole instance, so a
+* 4 nm width error on a 0.4 um unit moved all 32 units of bit 5 by 1 % together, as separate units would not
+* (doc/notes/dac-width-mismatch.md). Smaller groups keep the channel benches at 20 devices for the array.
 * bit 5
-xu5 bit5 gn vss vss dac_sink copies=32
+xu5_0 bit5 gn vss vss dac_sink copies=4
+xu5_1 bit5 gn vss vss dac_sink copies=4
+xu5_2 bit5 gn vss vss dac_sink copies=4
+xu5_3 bit5 gn vss vss dac_sink copies=4
+xu5_4 bit5 gn vss vss dac_sink copies=4
+xu5_5 bit5 gn vss vss dac_sink copies=4
+xu5_6 bit5 gn vss vss dac_sink copies=4
+xu5_7 bit5 gn vss vss dac_sink copies=4
 
 * bit 4
-xu4 bit4 gn vss vss dac_sink copies=16
+xu4_0 bit4 gn vss vss dac_sink copies=4
+xu4_1 bit4 gn vss vss dac_sink copies=4
+xu4_2 bit4 gn vss vss dac_sink copies=4
+xu4_3 bit4 gn vss vss dac_sink copies=4
 
 * bit 3
-xu3 bit3 gn vss vss dac_sink copies=8
+xu3_0 bit3 gn vss vss dac_sink copies=4
+xu3_1 bit3 gn vss vss dac_sink copies=4
 
 * bit 2
 xu2 bit2 gn vss vss dac_sink copies=4

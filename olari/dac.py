@@ -21,7 +21,10 @@ def read_sweep(path):
 
 
 def figures(currents):
-    """min_step_lsb, span_na, lsb_na and dnl_lsb of a sweep whose current falls as the code rises."""
+    """min_step_lsb, span_na, lsb_na, dnl_lsb and midpoint_lsb of a sweep whose current falls as the code rises.
+
+    The mid-point is (I(0) + I(63))/2, the current left when the trim is centred, in LSB.
+    """
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,):
         raise ValueError(f"need {CODES} currents, got {currents.shape}")
@@ -34,6 +37,7 @@ def figures(currents):
         "span_na": float(min(currents[0], -currents[-1]) * 1e9),
         "lsb_na": float(lsb * 1e9),
         "dnl_lsb": float(np.abs(steps - 1).max()),
+        "midpoint_lsb": float((currents[0] + currents[-1]) / 2 / lsb),
     }
 
 

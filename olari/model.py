@@ -6,14 +6,13 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import channel, post, rawfile
+from . import channel, decks, post, rawfile
 from .text import word_number_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -247,39 +246,9 @@ def transistor_residuals(plot, vdd, pixels):
 
 # ngspice
 
-def compose(deck, header, netlist, target, extra=()):
-    """A run deck: the deck's title, the kit's header and the cells, then the deck's lines with its relative
-    includes made absolute and the extra lines ahead of .end."""
-    lines = Path(deck).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {(Path(deck).parent / match.group(1)).resolve()}"
-        if line.strip().lower() != ".end":
-            body.append(line)
-    text = [lines[0], f".include {header}", f".include {netlist}"] + body + list(extra) + [".end"]
-    Path(target).write_text("\n".join(text) + "\n")
-
-
 def ngspice(deck, folder, name, header, netlist, outputs, extra=()):
     """Runs a deck in folder and returns its log; a non-zero exit or a missing output is an error."""
-    run = Path(folder) / f"{name}.sp"
-    compose(deck, header, netlist, run, extra)
-    for output in outputs:
-        (Path(folder) / output).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
-    for output in outputs:
-        if not (Path(folder) / output).exists():
-            raise ModelError(f"ngspice wrote no {output} for {name}, see {name}.log")
-    return log
+    return decks.ngspice(deck, folder, name, header, netlist, outputs, extra, error=ModelError, cpu=CPU_SECONDS)
 
 
 # the model bench

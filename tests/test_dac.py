@@ -18,6 +18,15 @@ def test_ideal_sweep():
     assert found["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("offset", [+0.4e-9, -0.9e-9])
+def test_midpoint_follows_an_offset_of_either_sign(offset):
+    assert dac.figures(ideal() + offset)["midpoint_lsb"] == pytest.approx(offset / LSB)
+
+
+def test_midpoint_of_ideal_sweep_is_zero():
+    assert dac.figures(ideal())["midpoint_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_lsb_of_twice_the_current_reads_twice():
     assert dac.figures(ideal(2 * LSB))["lsb_na"] == pytest.approx(2.2)
 

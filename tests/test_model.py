@@ -235,18 +235,6 @@ def test_truncated_transistor_raw_fails(tmp_path):
         rawfile.read_plot(path)
 
 
-def test_compose_makes_includes_absolute(tmp_path):
-    deck = tmp_path / "benches" / "deck.sp"
-    deck.parent.mkdir()
-    deck.write_text("Title line\n.include power_up.spice\n.include /abs/x.spice\nr1 a 0 1k\n.end\n")
-    model.compose(deck, "/h.spice", "/n.spice", tmp_path / "run.sp", [".param err0 = 1"])
-    lines = (tmp_path / "run.sp").read_text().splitlines()
-    assert lines[:3] == ["Title line", ".include /h.spice", ".include /n.spice"]
-    assert lines[3] == f".include {tmp_path / 'benches' / 'power_up.spice'}"
-    assert lines[4] == ".include /abs/x.spice"
-    assert lines[-2:] == [".param err0 = 1", ".end"]
-
-
 # model runs
 
 def test_model_output_damaged_fails():
