@@ -1,0 +1,26 @@
+# Tracking reference loop short of phase margin
+
+The first `track` cell had its blind source and copy at W/L = 1/40 um and a compensation of 1.9 Mohm of rhigh
+(600 um) in series with 3.0 pF of cap_cmim (45 um) from the gate line to vdd. A scratch loop deck, the
+`track_loop` bench's circuit, gave 48.4, 49.5 and 42.2 degrees of phase margin at tt, slow and fast, so fast
+missed the 45 degree row. A longer resistor made slow worse (30 degrees with 1200 um).
+
+Cause: the loop has its dominant pole on the gate line and a second one at the blind node (5.68 Mohm and the
+2 pF line, near 14 kHz). The compensation zero sits near that second pole, but the resistor also isolates the
+gate line's own capacitance, which makes a third pole. The two sources at 1/40 um put 0.62 pF on the gate
+line, so that pole came down to the crossover.
+
+Fix: the sources are now 0.5/40 um. At the same current they run deeper in inversion, with a lower gm (0.28
+against 0.36 uS) and half the gate capacitance (0.32 pF for the pair), and the gate line's pole moved well above
+the crossover. With
+2.3 Mohm (700 um) and 4.4 pF (54 um) the `track_loop` bench gives 71.3, 69.6 and 64.5 degrees at tt, slow and
+fast (signoff sim). Scratch runs of the same deck with other line capacitances:
+
+| blind line | tt | slow | fast |
+|---|---|---|---|
+| 1 pF | 76.0 | 63.2 | 80.0 |
+| 2 pF (the bench) | 71.2 | 69.5 | 64.5 |
+| 4 pF | 59.8 | 66.7 | 49.6 |
+| 8 pF | 46.4 | 56.2 | 36.9 |
+
+The margin holds to 45 degrees up to about 5 pF of line, so a longer blind line needs a larger capacitor.
