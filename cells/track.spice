@@ -22,12 +22,17 @@ xtail_low tail_mid cascode vdd vdd sg13_lv_pmos w=0.15u l=50u m=3
 xtail_high tail cascode tail_mid vdd sg13_lv_pmos w=4u l=1u m=3
 
 * input pair
-xin_blind fold_mirror blind tail vdd sg13_lv_pmos w=4u l=4u
-xin_bias fold_out vbias tail vdd sg13_lv_pmos w=4u l=4u
+* Large, because the pair runs in weak inversion and its offset must not move blind by more than a
+* fraction of a millivolt between 0 and 70 C.
+xin_blind fold_mirror blind tail vdd sg13_lv_pmos w=8u l=8u
+xin_bias fold_out vbias tail vdd sg13_lv_pmos w=8u l=8u
 
 * folding sinks, 53 nA
-xsink_mirror fold_mirror ibias vss vss sg13_lv_nmos w=0.3u l=40u m=4
-xsink_out fold_out ibias vss vss sg13_lv_nmos w=0.3u l=40u m=4
+* The sinks' gm is above the pair's, so their mismatch dominates the offset, and it scales with kT/q. Each
+* has 216 um2 of gate in narrow units like the bias line's sink, because wider ones follow the CTIA's diode
+* less well (0.6/80 um gave 46 to 68 nA over the corners, these 54 to 60 nA).
+xsink_mirror fold_mirror ibias vss vss sg13_lv_nmos w=0.3u l=90u m=8
+xsink_out fold_out ibias vss vss sg13_lv_nmos w=0.3u l=90u m=8
 
 * NMOS cascodes
 xncas_mirror mirror ncascode fold_mirror vss sg13_lv_nmos w=5u l=1u

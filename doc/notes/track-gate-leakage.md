@@ -10,5 +10,5 @@ it with about 1.8 nS, which cut the amplifier's output resistance from 2.7 Gohm 
 tt), and what the amplifier must sink to hold the line moves with temperature as its gm does.
 
 Fix: the sources and the mirror are now 0.5/40 um. They need 0.57 V of Vgs and leak about 33 pA each. The
-`track` bench then gives a drift of 0.020, 0.020 and 0.019 % into the DAC, and 0.033, 0.026 and 0.047 % into
+`track` bench now gives a drift of 0.019, 0.018 and 0.022 % into the DAC, and 0.033, 0.025 and 0.050 % into
 vmid, at tt, slow and fast (signoff sim).

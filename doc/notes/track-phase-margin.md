@@ -13,14 +13,15 @@ line, so that pole came down to the crossover.
 Fix: the sources are now 0.5/40 um. At the same current they run deeper in inversion, with a lower gm (0.28
 against 0.36 uS) and half the gate capacitance (0.32 pF for the pair), and the gate line's pole moved well above
 the crossover. With
-2.3 Mohm (700 um) and 4.4 pF (54 um) the `track_loop` bench gives 71.3, 69.6 and 64.5 degrees at tt, slow and
+2.3 Mohm (700 um) and 4.4 pF (54 um) the `track_loop` bench gives 73.5, 72.8 and 65.6 degrees at tt, slow and
 fast (signoff sim). Scratch runs of the same deck with other line capacitances:
 
 | blind line | tt | slow | fast |
 |---|---|---|---|
-| 1 pF | 76.0 | 63.2 | 80.0 |
-| 2 pF (the bench) | 71.2 | 69.5 | 64.5 |
-| 4 pF | 59.8 | 66.7 | 49.6 |
-| 8 pF | 46.4 | 56.2 | 36.9 |
+| 1 pF | 81.6 | 69.9 | 82.7 |
+| 2 pF (the bench) | 73.5 | 72.8 | 65.6 |
+| 4 pF | 60.6 | 68.1 | 49.9 |
+| 5 pF | 56.0 | 64.9 | 45.4 |
+| 8 pF | 46.7 | 56.7 | 36.9 |
 
-The margin holds to 45 degrees up to about 5 pF of line, so a longer blind line needs a larger capacitor.
+The margin holds 45 degrees up to 5 pF of line, so a longer blind line needs a larger capacitor.

@@ -11,4 +11,4 @@ down by the sources' Vgs with its 40 nA tail, on the compensation capacitor and 
 
 Fix: the long devices are now 0.15/50 um, with the same W/L and a quarter of the area, so the gate lines
 settle within about 25 us. The smaller sources (see the note on phase margin) allow 4.4 pF of compensation. The
-`track_start` bench gives 90.2, 106.3 and 94.5 us at tt, slow and fast (signoff sim).
+`track_start` bench gives 93.6, 106.2 and 102.0 us at tt, slow and fast (signoff sim).
