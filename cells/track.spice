@@ -27,7 +27,7 @@ xtail_high tail cascode tail_mid vdd sg13_lv_pmos w=4u l=1u m=3
 xin_blind fold_mirror blind tail vdd sg13_lv_pmos w=8u l=8u
 xin_bias fold_out vbias tail vdd sg13_lv_pmos w=8u l=8u
 
-* folding sinks, 53 nA
+* folding sinks, 56 nA
 * The sinks' gm is above the pair's, so their mismatch dominates the offset, and it scales with kT/q. Each
 * has 216 um2 of gate in narrow units like the bias line's sink, because wider ones follow the CTIA's diode
 * less well (0.6/80 um gave 46 to 68 nA over the corners, these 54 to 60 nA).
@@ -54,7 +54,7 @@ xcomp_c comp_mid vdd cap_cmim w=54u l=54u
 
 * blind source and its copy
 * Long devices in strong inversion: 20 um2 for matching, and a low gm for their gate capacitance, which
-* sets the loop's second pole. The cascodes hold both drains at the same voltage, wherever iref sits.
+* sets the pole behind the compensation resistor. The cascodes hold both drains at the same voltage, wherever iref sits.
 xsource source_mid gate vdd vdd sg13_lv_pmos w=0.5u l=40u
 xsource_cas blind cascode source_mid vdd sg13_lv_pmos w=10u l=1u
 xcopy copy_mid gate vdd vdd sg13_lv_pmos w=0.5u l=40u
