@@ -1,6 +1,5 @@
 """Tracking reference bench: iref against V_B/R_blind at 0, 27 and 70 C, at one corner's process and supply."""
 
-import math
 import os
 import re
 from pathlib import Path
