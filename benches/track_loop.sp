@@ -34,7 +34,7 @@ rcode2 code2 0 5k
 rcode1 code1 0 5k
 rcode0 code0 0 5k
 rround round 0 5k
-xdac in vmid iref code5 code4 code3 code2 code1 code0 round vdd 0 dac
+xdac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd 0 dac
 
 .control
 op

@@ -48,7 +48,8 @@ xsensen_mid gn vmid tailp vdd sg13_lv_pmos w=4u l=8u
 xdiode gn gn vss vss dac_sink copies=16
 
 * NMOS loop compensation
-* 7.6 Mohm and 5.4 pF hold the closed-loop peaking under 2 dB over the corners (dac_loop bench).
+* 7.6 Mohm and 5.4 pF here, 10.5 Mohm and 6.3 pF on the PMOS loop, hold the closed-loop peaking under
+* 2 dB over the corners (dac_loop and dac_loop_track benches).
 xcompr iref compmid vss rhigh w=0.5u l=2400u
 xcompc compmid gn cap_cmim w=60u l=60u
 
@@ -63,7 +64,7 @@ xsensep_load pdump pdump vdd vdd sg13_lv_pmos w=0.25u l=12.5u
 xpdiode gp gp vdd vdd dac_source copies=16
 
 * PMOS loop compensation
-xcomppr pref compmidp vss rhigh w=0.5u l=3600u
+xcomppr pref compmidp vss rhigh w=0.5u l=3300u
 xcomppc compmidp gp cap_cmim w=65u l=65u
 
 * fixed source, 31.5 units

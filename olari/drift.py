@@ -30,7 +30,8 @@ def points(vdd, temp):
 
 
 def label(temp, vdd):
-    return f"{temp:g}C_{vdd:g}V"
+    """A name part for a point, with v for the decimal point of the supply: 70c_1v32."""
+    return f"{temp:g}c_{vdd:.2f}".replace(".", "v")
 
 
 def drift_na(reference, compared, temp):

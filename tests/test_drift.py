@@ -48,3 +48,8 @@ def test_offset_of_either_sign_reads_its_size(offset):
 def test_sweeps_of_different_length_fail():
     with pytest.raises(drift.DriftError):
         drift.drift_na(ideal(), ideal()[:63], 27)
+
+
+@pytest.mark.parametrize("temp, vdd, expected", [(70, 1.32, "70c_1v32"), (0, 1.2, "0c_1v20"), (27, 1.08, "27c_1v08")])
+def test_labels_carry_no_dot(temp, vdd, expected):
+    assert drift.label(temp, vdd) == expected
