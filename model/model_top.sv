@@ -12,10 +12,12 @@ module model_top #(
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cal = 1'b0;
+  logic load = 1'b0;
+  logic sdi = 1'b0;
   logic dec;
   logic [3:0] row;
   logic [5:0] code;
-  logic round, reset, strobe, row_en, done, limit;
+  logic round, reset, strobe, row_en, done, limit, sdo;
 
   column_ctrl #(.PIXELS(PIXELS)) control (.*);
   column_model model (.*);

@@ -3,6 +3,8 @@
 // (reset 2, integrate 10, compare 1) and runs one successive-approximation step per pixel per frame, keeping a
 // 6-bit trim code for each. Six frames decide the bits with round on, the seventh applies the codes with round off
 // and flags end-code pixels whose decision still points outward; done then rises and readout frames follow.
+// Outside a calibration, load turns the code store into one shift register from sdi to sdo, so that codes can be
+// read out and loaded back, and readout frames with the loaded codes start as soon as load falls.
 
 `timescale 1ns / 1ps
 
@@ -14,6 +16,8 @@ module column_ctrl #(
     input  logic       rst_n,
     input  logic       cal,
     input  logic       dec,
+    input  logic       load,
+    input  logic       sdi,
     output logic [3:0] row,
     output logic [5:0] code,
     output logic       round,
@@ -21,7 +25,8 @@ module column_ctrl #(
     output logic       strobe,
     output logic       row_en,
     output logic       done,
-    output logic       limit
+    output logic       limit,
+    output logic       sdo
 );
 
   localparam logic [3:0] SLOT_CLOCKS = 4'd13;
@@ -34,7 +39,8 @@ module column_ctrl #(
   typedef enum logic [1:0] {
     IDLE,
     SETTLE,
-    SCAN
+    SCAN,
+    LOAD
   } state_t;
 
   // registered outputs, cleared together by rst_n and by each new cal
@@ -77,6 +83,21 @@ module column_ctrl #(
 
   wire start = cal_sync[1] && !cal_seen;
 
+  // Serial chain
+  // Pixel 0's MSB leaves first and sdi enters at the last pixel's LSB. load is taken only in idle and in the
+  // readout frames after done. Unlike cal, load and sdi are not synchronised, so the reader must change them
+  // on the falling clock edge, where it also samples sdo.
+  logic [PIXELS-1:0] shift_in;
+  logic [PIXELS-1:0][5:0] shifted;
+  for (genvar index = 0; index < PIXELS; index++) begin : chain
+    if (index < PIXELS - 1) assign shift_in[index] = codes[index+1][5];
+    else assign shift_in[index] = sdi;
+    assign shifted[index] = {codes[index][4:0], shift_in[index]};
+  end
+  assign sdo = codes[0][5];
+
+  wire shift = load && (state == IDLE || state == LOAD || state == SCAN && frame == READOUT_FRAME);
+
   // code of the next slot's pixel: a search frame sets the bit under trial on the kept bits
   function automatic logic [5:0] trial(input logic [5:0] kept, input logic [2:0] search_frame);
     if (search_frame < CONFIRM_FRAME) return kept | (6'b100000 >> search_frame);
@@ -109,6 +130,14 @@ module column_ctrl #(
       limits <= '0;
       codes <= '0;
       outputs <= IDLE_OUTPUTS;
+    end else if (shift) begin
+      // The CTIA is held while the code at the DAC changes. The limit flags are cleared, because no frame-7
+      // decision has been taken on the codes that come in.
+      state <= LOAD;
+      codes <= shifted;
+      limits <= '0;
+      outputs <= IDLE_OUTPUTS;
+      outputs.code <= shifted[0];
     end else begin
       case (state)
         IDLE: begin
@@ -147,6 +176,16 @@ module column_ctrl #(
             outputs.round <= next_frame < CONFIRM_FRAME;
             outputs.limit <= limits[next_pixel];
           end
+        end
+
+        // load has fallen: readout frames from pixel 0 at once
+        LOAD: begin
+          state <= SCAN;
+          phase <= '0;
+          pixel <= '0;
+          frame <= READOUT_FRAME;
+          outputs.row_en <= 1'b1;
+          outputs.done <= 1'b1;
         end
 
         default: state <= IDLE;
