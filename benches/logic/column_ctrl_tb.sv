@@ -18,6 +18,7 @@ module column_ctrl_tb;
   localparam int DONE_SLOT = READOUT_FRAME * PIXELS;
   localparam int DONE_CLOCKS = FIRST_SLOT_CLOCKS + DONE_SLOT * SLOT_CLOCKS;
   localparam int FRAME_CLOCKS = PIXELS * SLOT_CLOCKS;
+  localparam int CHAIN_BITS = 6 * PIXELS;
   localparam int MAX_CLOCKS = 150_000;
 
   // decisions sit this far from a threshold in the threshold sets
@@ -30,10 +31,12 @@ module column_ctrl_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cal = 1'b0;
+  logic load = 1'b0;
+  logic sdi = 1'b0;
   logic dec;
   logic [3:0] row;
   logic [5:0] code;
-  logic round, reset, strobe, row_en, done, limit;
+  logic round, reset, strobe, row_en, done, limit, sdo;
 
   column_ctrl #(
       .SETTLE_CLOCKS(SETTLE_CLOCKS),
@@ -104,15 +107,59 @@ module column_ctrl_tb;
     return model.dac_na[64] - model.dac_na[65];
   endfunction
 
+  // serial streams, bit 0 first on sdo: pixel 0's MSB down to its LSB, then pixel 1 and so on
+  typedef logic [CHAIN_BITS-1:0] stream_t;
+  typedef logic [PIXELS-1:0][5:0] code_set_t;
+
   // Reference controller
   // It counts clocks from the edge that takes a new cal, and replays the search on the decisions
-  // that the model gave, so that every output can be predicted clock by clock.
-  bit running = 1'b0;
+  // that the model gave, so that every output can be predicted clock by clock. A load shifts its own
+  // copy of the store as a bit sequence, and the readout frames after a load are counted as if they
+  // followed done.
+  typedef enum {
+    STOPPED,
+    RUNNING,
+    LOADING
+  } mode_t;
+
+  localparam int READOUT_CLOCKS = SETTLE_CLOCKS + DONE_SLOT * SLOT_CLOCKS;
+
+  mode_t mode = STOPPED;
   int clocks = 0;
   logic [2:0] cal_history = 3'b000;
-  logic [5:0] kept[PIXELS];
+  code_set_t kept;
   bit flags[PIXELS];
   bit restart;
+
+  function automatic stream_t stream_of(input code_set_t codes);
+    stream_t stream;
+    logic [6*PIXELS-1:0] bits;
+    bits = codes;
+    for (int position = 0; position < CHAIN_BITS; position++)
+      stream[position] = bits[6*(position/6)+5-position%6];
+    return stream;
+  endfunction
+
+  function automatic logic [5:0] code_in(input stream_t stream, input int pixel);
+    logic [5:0] result;
+    for (int weight = 0; weight < 6; weight++) result[weight] = stream[6*pixel+5-weight];
+    return result;
+  endfunction
+
+  function automatic void clear_store();
+    kept = '0;
+    foreach (flags[pixel]) flags[pixel] = 1'b0;
+  endfunction
+
+  function automatic void shift_store(input logic bit_in);
+    stream_t stream;
+    stream = stream_of(kept);
+    stream = {bit_in, stream[CHAIN_BITS-1:1]};
+    foreach (flags[pixel]) begin
+      kept[pixel] = code_in(stream, pixel);
+      flags[pixel] = 1'b0;
+    end
+  endfunction
 
   function automatic void decide(input logic decision);
     int slot, frame, pixel;
@@ -128,19 +175,23 @@ module column_ctrl_tb;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      running = 1'b0;
+      mode = STOPPED;
       cal_history = 3'b000;
+      clear_store();
     end else begin
       restart = cal_history[1] && !cal_history[2];
       cal_history = {cal_history[1:0], cal};
       if (restart) begin
-        running = 1'b1;
+        mode = RUNNING;
         clocks = 0;
-        foreach (kept[pixel]) begin
-          kept[pixel] = '0;
-          flags[pixel] = 1'b0;
-        end
-      end else if (running) begin
+        clear_store();
+      end else if (load === 1'b1 && (mode != RUNNING || clocks >= READOUT_CLOCKS)) begin
+        mode = LOADING;
+        shift_store(sdi);
+      end else if (mode == LOADING) begin
+        mode = RUNNING;
+        clocks = READOUT_CLOCKS;
+      end else if (mode == RUNNING) begin
         if (clocks >= SETTLE_CLOCKS && (clocks - SETTLE_CLOCKS) % SLOT_CLOCKS == SLOT_CLOCKS - 1) decide(dec);
         clocks++;
       end
@@ -156,16 +207,19 @@ module column_ctrl_tb;
     logic row_en;
     logic done;
     logic limit;
+    logic sdo;
   } outputs_t;
 
   // row 0, mid-code, CTIA held, no strobe, no detector bias
-  localparam outputs_t IDLE_OUTPUTS = {4'd0, IDLE_CODE, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+  localparam outputs_t IDLE_OUTPUTS = {4'd0, IDLE_CODE, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
 
   function automatic outputs_t expected();
     outputs_t result;
     int step, slot, phase, frame, pixel;
     result = IDLE_OUTPUTS;
-    if (running && clocks >= SETTLE_CLOCKS) begin
+    result.sdo = kept[0][5];
+    if (mode == LOADING) result.code = kept[0];
+    if (mode == RUNNING && clocks >= SETTLE_CLOCKS) begin
       step = clocks - SETTLE_CLOCKS;
       slot = step / SLOT_CLOCKS;
       phase = step % SLOT_CLOCKS;
@@ -184,17 +238,21 @@ module column_ctrl_tb;
   endfunction
 
   function automatic string show(input outputs_t value);
-    return $sformatf("row %0d code %0d round %b reset %b strobe %b row_en %b done %b limit %b", value.row,
-                     value.code, value.round, value.reset, value.strobe, value.row_en, value.done, value.limit);
+    return $sformatf("row %0d code %0d round %b reset %b strobe %b row_en %b done %b limit %b sdo %b", value.row,
+                     value.code, value.round, value.reset, value.strobe, value.row_en, value.done, value.limit,
+                     value.sdo);
   endfunction
 
   bit comparing = 1'b0;
 
+  function automatic outputs_t actual();
+    return {row, code, round, reset, strobe, row_en, done, limit, sdo};
+  endfunction
+
   function automatic void compare(input string when);
-    outputs_t actual, wanted;
-    actual = {row, code, round, reset, strobe, row_en, done, limit};
+    outputs_t wanted;
     wanted = expected();
-    check(actual === wanted, $sformatf("%s: outputs %s, expected %s", when, show(actual), show(wanted)));
+    check(actual() === wanted, $sformatf("%s: outputs %s, expected %s", when, show(actual()), show(wanted)));
   endfunction
 
   // outputs against the reference, mid-clock and just after rst_n falls
@@ -243,11 +301,15 @@ module column_ctrl_tb;
     end
   end
 
-  // Calibration of the errors in `errors`, from the cal edge to the end of the first readout frame
+  // Calibration of the errors in `errors`, from the cal edge to the end of the first readout frame. load may
+  // be raised and dropped at given clocks, and the codes and residuals of the readout frame are kept.
   real errors[PIXELS];
   int random_seed = 1;
+  code_set_t calibrated;
+  real calibrated_mv[PIXELS];
 
-  task automatic calibrate(input string label, input int cal_clocks = 3);
+  task automatic calibrate(input string label, input int cal_clocks = 3, input int load_from = -1,
+                           input int load_to = -1);
     int row_en_at, done_at, first_code_bad;
     int wanted_code[PIXELS], read_code[PIXELS];
     bit wanted_limit[PIXELS], read_limit[PIXELS], read[PIXELS], row_en_low, done_low;
@@ -270,6 +332,8 @@ module column_ctrl_tb;
     for (int clock = 1; clock <= DONE_CLOCKS + FRAME_CLOCKS; clock++) begin
       @(negedge clk);
       if (clock == cal_clocks) cal = 1'b0;
+      if (clock == load_from) load = 1'b1;
+      if (clock == load_to) load = 1'b0;
 
       // a calibration that follows another starts with row_en and done still high
       if (row_en === 1'b0) row_en_low = 1'b1;
@@ -304,6 +368,8 @@ module column_ctrl_tb;
         check(1'b0, $sformatf("%s: pixel %0d never read out", label, pixel));
         continue;
       end
+      calibrated[pixel] = read_code[pixel];
+      calibrated_mv[pixel] = residual[pixel];
       if (!model.self_heating) begin
         check(read_code[pixel] == wanted_code[pixel],
               $sformatf("%s: pixel %0d at %0.4f nA ends at code %0d, ideal search gives %0d", label, pixel,
@@ -331,6 +397,101 @@ module column_ctrl_tb;
     repeat (3) @(negedge clk);
     cal = 1'b0;
     repeat (clocks_before_next - 3) @(negedge clk);
+  endtask
+
+  // Serial port
+  // The reader drives load and sdi and samples sdo on falling edges, so that sdo shows the bit that the next
+  // rising edge shifts out. With keep_load set, the next transfer follows without a readout clock between.
+  task automatic transfer(input stream_t written, output stream_t read, input bit keep_load = 1'b0);
+    for (int position = 0; position < CHAIN_BITS; position++) begin
+      @(negedge clk);
+      load = 1'b1;
+      read[position] = sdo;
+      sdi = written[position];
+    end
+    if (!keep_load) begin
+      @(negedge clk);
+      load = 1'b0;
+      sdi = 1'b0;
+    end
+  endtask
+
+  // one stream written while the stored one comes out, compared bit for bit
+  task automatic write_and_read(input string label, input stream_t written, input stream_t stored,
+                                input bit keep_load = 1'b0);
+    stream_t read;
+    int wrong, first_wrong;
+    transfer(written, read, keep_load);
+    wrong = 0;
+    first_wrong = -1;
+    for (int position = 0; position < CHAIN_BITS; position++)
+      if (read[position] !== stored[position]) begin
+        wrong++;
+        if (first_wrong < 0) first_wrong = position;
+      end
+    check(wrong == 0, $sformatf("%s: %0d of %0d bits read back wrong, the first at bit %0d", label, wrong,
+                                CHAIN_BITS, first_wrong));
+  endtask
+
+  // First readout frame after load falls: pixel 0 at once, then every pixel with its loaded code, round off
+  // and no limit flag. With the codes of a calibration, the model must give that calibration's residuals.
+  task automatic loaded_readout(input string label, input stream_t stream, input bit same_residuals = 1'b0);
+    bit read[PIXELS];
+    real difference_mv;
+    foreach (read[pixel]) read[pixel] = 1'b0;
+
+    @(negedge clk);
+    check(row_en === 1'b1 && done === 1'b1 && reset === 1'b1 && strobe === 1'b0 && row === 4'd0
+          && code === code_in(stream, 0) && round === 1'b0 && limit === 1'b0,
+          $sformatf("%s: the first clock after load falls shows %s", label, show(actual())));
+
+    for (int clock = 1; clock < FRAME_CLOCKS; clock++) begin
+      @(negedge clk);
+      if (strobe !== 1'b1) continue;
+      check(row_en === 1'b1 && done === 1'b1 && round === 1'b0 && limit === 1'b0 && code === code_in(stream, row),
+            $sformatf("%s: strobe with %s, loaded code %0d", label, show(actual()), code_in(stream, row)));
+      difference_mv = model.residual_mv[row] - calibrated_mv[row];
+      if (same_residuals)
+        check(difference_mv < 1e-6 && difference_mv > -1e-6,
+              $sformatf("%s: pixel %0d at %0.4f mV after the load, %0.4f mV after its calibration", label, row,
+                        model.residual_mv[row], calibrated_mv[row]));
+      read[row] = 1'b1;
+    end
+    foreach (read[pixel]) check(read[pixel], $sformatf("%s: pixel %0d never read out", label, pixel));
+  endtask
+
+  // A calibration with load raised at load_at and held: the search must not notice, and the codes must leave
+  // on sdo from the first edge after done.
+  task automatic load_across_done(input string label, input int load_at);
+    code_set_t wanted;
+    stream_t read;
+    int done_at;
+
+    foreach (errors[pixel]) begin
+      model.error_na[pixel] = errors[pixel];
+      wanted[pixel] = ideal_code(errors[pixel]);
+    end
+    calibrations++;
+
+    @(negedge clk) cal = 1'b1;
+    sdi = 1'b0;
+    done_at = -1;
+    for (int clock = 1; clock <= DONE_CLOCKS + 1 && done_at < 0; clock++) begin
+      @(negedge clk);
+      if (clock == 3) cal = 1'b0;
+      if (clock == load_at) load = 1'b1;
+      if (clock > 3 && done === 1'b1) done_at = clock;
+    end
+    check(done_at == DONE_CLOCKS,
+          $sformatf("%s: done rose %0d clocks after cal, expected %0d", label, done_at, DONE_CLOCKS));
+
+    for (int position = 0; position < CHAIN_BITS; position++) begin
+      if (position > 0) @(negedge clk);
+      read[position] = sdo;
+    end
+    @(negedge clk) load = 1'b0;
+    check(read === stream_of(wanted), $sformatf("%s: codes shifted out after done differ from the ideal search",
+                                                label));
   endtask
 
   // error sets
@@ -376,6 +537,8 @@ module column_ctrl_tb;
 
   initial begin
     real step;
+    stream_t zeros, ones, alternating, pattern, stored, saved;
+    string label;
 
     ideal_model();
 
@@ -474,6 +637,95 @@ module column_ctrl_tb;
     repeat (30) @(negedge clk);
     random_errors(33.0);
     calibrate("after rst_n in a frame");
+
+    // Serial port: each pattern written, then read back while the next one is written
+    zeros = '0;
+    ones = '1;
+    for (int position = 0; position < CHAIN_BITS; position++) alternating[position] = position % 2;
+    write_and_read("codes of the last calibration", zeros, stream_of(calibrated));
+    loaded_readout("all zeros", zeros);
+    write_and_read("all zeros", ones, zeros);
+    loaded_readout("all ones", ones);
+    write_and_read("all ones", alternating, ones);
+    loaded_readout("alternating", alternating);
+
+    // Walking one. Between two patterns, load stays high or falls for 1 to 20 clocks, so that loads break
+    // into the readout slot at every phase.
+    stored = alternating;
+    for (int position = 0; position <= CHAIN_BITS; position++) begin
+      pattern = '0;
+      if (position < CHAIN_BITS) pattern[position] = 1'b1;
+      if (position == 0) label = "alternating";
+      else label = $sformatf("walking one at bit %0d", position - 1);
+      write_and_read(label, pattern, stored, position % 4 == 3);
+      if (position < CHAIN_BITS && position % 4 != 3) repeat (position % 20) @(negedge clk);
+      stored = pattern;
+    end
+    loaded_readout("all zeros after the walking one", zeros);
+
+    // Codes of a calibration shifted out and straight back in, then loaded back at power-up and again during
+    // readout. The two pixels beyond the range are flagged, and a load must clear their flags.
+    random_errors(30.0);
+    errors[0] = -36.0;
+    errors[9] = 36.0;
+    calibrate("codes for the port");
+    check(calibrated[0] == 6'd0 && calibrated[9] == 6'd63, "codes for the port: pixels 0 and 9 off the ends");
+    saved = stream_of(calibrated);
+    write_and_read("calibrated codes", saved, saved);
+    loaded_readout("calibrated codes shifted round", saved, 1'b1);
+    #(0.37 * CLOCK_NS) rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    #(0.21 * CLOCK_NS) rst_n = 1'b1;
+    repeat (10) @(negedge clk);
+    write_and_read("store after rst_n", saved, zeros);
+    loaded_readout("codes loaded at power-up", saved, 1'b1);
+    write_and_read("codes loaded at power-up", alternating, saved);
+    write_and_read("alternating", saved, alternating);
+    loaded_readout("codes loaded in readout", saved, 1'b1);
+
+    // load during a calibration is ignored until done
+    random_errors(33.0);
+    calibrate("load in settle", 3, 10, 30);
+    random_errors(33.0);
+    calibrate("load in frames 3 to 5", 3, FIRST_SLOT_CLOCKS + 2 * FRAME_CLOCKS + 40,
+              FIRST_SLOT_CLOCKS + 4 * FRAME_CLOCKS + 7);
+    random_errors(33.0);
+    calibrate("load in frame 7 until done", 3, FIRST_SLOT_CLOCKS + 6 * FRAME_CLOCKS + 3, DONE_CLOCKS);
+    random_errors(33.0);
+    load_across_done("load from frame 4 across done", FIRST_SLOT_CLOCKS + 3 * FRAME_CLOCKS + 5);
+    loaded_readout("zeros after the codes left", zeros);
+
+    // cal during a load starts a calibration, and a load held on is taken up again after done
+    random_errors(33.0);
+    repeat (40) begin
+      @(negedge clk);
+      load = 1'b1;
+      sdi = $random(random_seed);
+    end
+    calibrate("cal during a load", 3, -1, 20);
+    random_errors(33.0);
+    load_across_done("cal during a load held across done", 1);
+    loaded_readout("zeros after the codes left", zeros);
+
+    // rst_n between clock edges in the middle of a load, with load still high when it is released
+    repeat (40) begin
+      @(negedge clk);
+      load = 1'b1;
+      sdi = $random(random_seed);
+    end
+    #(0.37 * CLOCK_NS) rst_n = 1'b0;
+    sdi = 1'b0;
+    #0.01;
+    check(sdo === 1'b0 && row_en === 1'b0 && reset === 1'b1 && done === 1'b0, "rst_n in a load: outputs kept");
+    repeat (4) @(negedge clk);
+    #(0.21 * CLOCK_NS) rst_n = 1'b1;
+    repeat (10) @(negedge clk);
+    load = 1'b0;
+    repeat (30) @(negedge clk);
+    write_and_read("store after rst_n in a load", ones, zeros);
+    loaded_readout("all ones", ones);
+    random_errors(33.0);
+    calibrate("after rst_n in a load");
 
     $display("logic: %0d checks over %0d calibrations, %0d clocks", checks, calibrations, clock_count);
     $display("failures = %0d", failures);
