@@ -28,7 +28,7 @@ build/rtl/column_ctrl.synth.json: rtl/synth.tcl rtl/column_ctrl.sv
 
 build/rtl/column_ctrl.spice: build/rtl/column_ctrl.synth.json olari/netlist.py
 	$(PYTHON) -m olari.netlist $< $(STDCELL_SPICE) $@ --top column_ctrl \
-	  --ports clk rst_n cal dec row code round reset strobe row_en done limit
+	  --ports clk rst_n cal dec load sdi row code round reset strobe row_en done limit sdo
 
 rtl: build/rtl/column_ctrl.vvp build/rtl/column_ctrl.spice
 

@@ -35,8 +35,12 @@ rclock clock_source clk 5k
 vrst rst_n 0 pwl(0 0 0.5u {0.05*vddd} 1u {0.10*vddd} 1.5u {0.15*vddd} 2u {0.20*vddd} 2.5u {0.25*vddd} 3u {0.30*vddd} 3.5u {0.35*vddd} 4u {0.40*vddd} 4.5u {0.45*vddd} 5u {0.50*vddd} 5.5u {0.55*vddd} 6u {0.60*vddd} 6.5u {0.65*vddd} 7u {0.70*vddd} 7.5u {0.75*vddd} 8u {0.80*vddd} 8.5u {0.85*vddd} 9u {0.90*vddd} 9.5u {0.95*vddd} 10u {1.00*vddd})
 vcal cal 0 pwl(0 0 0.5u {0.05*vddd} 1u {0.10*vddd} 1.5u {0.15*vddd} 2u {0.20*vddd} 2.5u {0.25*vddd} 3u {0.30*vddd} 3.5u {0.35*vddd} 4u {0.40*vddd} 4.5u {0.45*vddd} 5u {0.50*vddd} 5.5u {0.55*vddd} 6u {0.60*vddd} 6.5u {0.65*vddd} 7u {0.70*vddd} 7.5u {0.75*vddd} 8u {0.80*vddd} 8.5u {0.85*vddd} 9u {0.90*vddd} 9.5u {0.95*vddd} 10u {1.00*vddd})
 
-xcontroller clk rst_n cal dec row3 row2 row1 row0 code5 code4 code3 code2 code1 code0 round
-+ reset strobe row_en done limit vdd_controller 0 column_ctrl
+* serial port held low
+rload load 0 5k
+rsdi sdi 0 5k
+
+xcontroller clk rst_n cal dec load sdi row3 row2 row1 row0 code5 code4 code3 code2 code1 code0 round
++ reset strobe row_en done limit sdo vdd_controller 0 column_ctrl
 
 * channel, decision load, array
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column

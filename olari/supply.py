@@ -12,7 +12,8 @@ from .model import ModelError, ngspice
 from .netlist import NetlistError, port_nets, read_module
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = ("clk", "rst_n", "cal", "dec", "row", "code", "round", "reset", "strobe", "row_en", "done", "limit")
+PORTS = ("clk", "rst_n", "cal", "dec", "load", "sdi", "row", "code", "round", "reset", "strobe", "row_en", "done",
+         "limit", "sdo")
 FLOP = "sg13g2_dfrbpq_1"
 STDCELL = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 STDCELL_SPICE = STDCELL / "spice/sg13g2_stdcell.spice"
@@ -80,17 +81,18 @@ def flops(module):
 
 
 def preset_bench(names, slots):
-    """An Icarus testbench that runs the gate netlist on the bench schedule with dec high and prints every flop's
-    state 1 us after the first edge of each of the first slots of frame 1."""
+    """An Icarus testbench that runs the gate netlist on the bench schedule with dec high and load and sdi low, and
+    prints every flop's state 1 us after the first edge of each of the first slots of frame 1."""
     lines = [
         "`timescale 1ns / 1ps",
         "module preset;",
-        "  reg clk = 1'b0, rst_n = 1'b0, cal = 1'b0, dec = 1'b1;",
+        "  reg clk = 1'b0, rst_n = 1'b0, cal = 1'b0, dec = 1'b1, load = 1'b0, sdi = 1'b0;",
         "  wire [3:0] row;",
         "  wire [5:0] code;",
-        "  wire round, reset, strobe, row_en, done, limit;",
-        "  column_ctrl_gates gates (.clk(clk), .rst_n(rst_n), .cal(cal), .dec(dec), .row(row), .code(code),",
-        "    .round(round), .reset(reset), .strobe(strobe), .row_en(row_en), .done(done), .limit(limit));",
+        "  wire round, reset, strobe, row_en, done, limit, sdo;",
+        "  column_ctrl_gates gates (.clk(clk), .rst_n(rst_n), .cal(cal), .dec(dec), .load(load), .sdi(sdi), .row(row),",
+        "    .code(code), .round(round), .reset(reset), .strobe(strobe), .row_en(row_en), .done(done), .limit(limit),",
+        "    .sdo(sdo));",
         "",
         f"  initial #{RESET_RELEASE_NS} rst_n = 1'b1;",
         f"  initial #{CAL_NS} cal = 1'b1;",

@@ -5,10 +5,11 @@ from olari import supply
 
 def controller():
     """A controller-shaped module: every port, one flop from clk into row[0], an inverter into row[1]."""
-    ports = {name: {"direction": "input", "bits": [bit]} for name, bit in (("clk", 2), ("rst_n", 3), ("cal", 4), ("dec", 5))}
+    inputs = (("clk", 2), ("rst_n", 3), ("cal", 4), ("dec", 5), ("load", 6), ("sdi", 7))
+    ports = {name: {"direction": "input", "bits": [bit]} for name, bit in inputs}
     ports["row"] = {"direction": "output", "bits": [10, 11, 12, 13]}
     ports["code"] = {"direction": "output", "bits": [14, 15, 16, 17, 18, 19]}
-    for bit, name in enumerate(("round", "reset", "strobe", "row_en", "done", "limit"), 20):
+    for bit, name in enumerate(("round", "reset", "strobe", "row_en", "done", "limit", "sdo"), 20):
         ports[name] = {"direction": "output", "bits": [bit]}
     cells = {
         "$flop": {"type": "sg13g2_dfrbpq_1", "connections": {"CLK": [2], "D": [40], "RESET_B": [3], "Q": [10]}},
@@ -116,3 +117,10 @@ def test_preset_netlist_gives_each_flop_the_copy_of_its_state(tmp_path):
         supply.preset_netlist(controller, {"x1": 1, "x2": 0}, library)
     with pytest.raises(supply.SupplyError, match="No such file"):
         supply.preset_netlist(controller, {"x1": 1, "x2": 0}, tmp_path / "missing.spice")
+
+
+def test_preset_bench_holds_the_code_port_low():
+    text = supply.preset_bench(["x1", "x2"], 2)
+    assert "load = 1'b0, sdi = 1'b0;" in text
+    assert ".load(load), .sdi(sdi)" in text and ".sdo(sdo)" in text
+    assert '$display("x2 %b", gates.x2.Q);' in text
