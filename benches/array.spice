@@ -16,7 +16,7 @@
 * (temper), so the bias is vb = ib*rref(temper) and the detector gives vb/rdet(temper + dt). With fixed = 1
 * both are biased from the fixed vb = ib*rref0, as in the shutterless mode, so each error scales with
 * rref0/rref(temper).
-.subckt bolometer line row3 row2 row1 row0 row_en err=0 index=0 t_scan=385u warm=1 pir=0 vlogic=1.2 fixed=0
+.subckt bolometer line row3 row2 row1 row0 row_en err=0 index=0 t_scan=1025u warm=1 pir=0 vlogic=1.2 fixed=0
 .param b3 = {floor(index/8)}
 .param b2 = {floor(index/4) - 2*floor(index/8)}
 .param b1 = {floor(index/2) - 2*floor(index/4)}
@@ -51,7 +51,7 @@ bdt dt 0 v = {v(rise) + dt_zero*exp(-time/tau_th)*(fixed > 0.5 ? 1/(1 + alpha*(t
 bline 0 line i = {v(select)*v(vb)*(1/(rdet0*(1 + alpha*(temper + v(dt) - t0))) - 1/(rref0*(1 + alpha*(temper - t0))))}
 .ends
 
-.subckt bolometer_array in vmid row3 row2 row1 row0 row_en t_scan=385u warm=1 vlogic=1.2 fixed=0
+.subckt bolometer_array in vmid row3 row2 row1 row0 row_en t_scan=1025u warm=1 vlogic=1.2 fixed=0
 * injection devices and column bus
 rline in vmid 100meg noisy=0
 cline in 0 1p

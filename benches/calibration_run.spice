@@ -1,6 +1,6 @@
 * Calibration run of the channel benches, from power-up to t_stop
 
-.param t_stop = 17.03m
+.param t_stop = 17.67m
 .csparam t_stop = {t_stop}
 
 .control

@@ -4,9 +4,9 @@
 .include array.spice
 
 * clock, reset and calibration start
-* cal is seen two clock edges after it rises, and frame 1 starts 32 settle clocks later, at t_scan.
+* cal is seen two clock edges after it rises, and frame 1 starts 96 settle clocks later, at t_scan.
 .param t_cal = 40u
-.param t_scan = {5u + 10u*(floor((t_cal - 5u)/10u) + 1) + 340u}
+.param t_scan = {5u + 10u*(floor((t_cal - 5u)/10u) + 1) + 980u}
 
 * supply and references
 .include power_up.spice

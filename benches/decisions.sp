@@ -10,7 +10,7 @@ Comparator decisions in the channel, CTIA output stepped across the threshold
 
 * slot timing, through bridges as from the controller
 .param slot = 15u
-.param first = 340u
+.param first = 980u
 .param slots = 121
 .csparam stop = {first + slots*slot}
 vreset_clock reset_clock 0 pulse({vddd} 0 {first} 1u 1u 11u {slot})

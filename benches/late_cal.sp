@@ -11,5 +11,5 @@ Column channel: calibration started 50 ms after reset, pixel 0 at -3 nA
 .param err0 = -3.00
 
 .include calibration_run.spice
-.param t_stop = 66.99m
+.param t_stop = 67.63m
 .end

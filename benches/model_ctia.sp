@@ -8,7 +8,7 @@ Model bench: CTIA output at the end of integration for five input currents
 .include power_up.spice
 
 * slot timing, through bridges as from the controller
-.param first = 340u
+.param first = 980u
 .param slot = 130u
 .param slots = 6
 .csparam stop = {first + slots*slot}

@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 
 module column_ctrl #(
-    parameter int SETTLE_CLOCKS = 32,
+    parameter int SETTLE_CLOCKS = 96,
     parameter int PIXELS = 16
 ) (
     input  logic       clk,
@@ -63,7 +63,7 @@ module column_ctrl #(
   state_t state;
   logic [1:0] cal_sync;
   logic cal_seen;
-  logic [5:0] settle_count;
+  logic [$clog2(SETTLE_CLOCKS)-1:0] settle_count;
   logic [3:0] phase;
   logic [3:0] pixel;
   logic [2:0] frame;
@@ -147,8 +147,8 @@ module column_ctrl #(
         end
 
         SETTLE: begin
-          settle_count <= settle_count + 6'd1;
-          if (settle_count == 6'(SETTLE_CLOCKS - 1)) begin
+          settle_count <= settle_count + 1'b1;
+          if (settle_count == $bits(settle_count)'(SETTLE_CLOCKS - 1)) begin
             state <= SCAN;
             phase <= '0;
             pixel <= '0;

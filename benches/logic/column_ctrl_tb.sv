@@ -5,7 +5,7 @@
 module column_ctrl_tb;
 
   localparam int PIXELS = 16;
-  localparam int SETTLE_CLOCKS = 32;
+  localparam int SETTLE_CLOCKS = 96;
   localparam real CLOCK_NS = 10_000.0;
   localparam int SLOT_CLOCKS = 13;
   localparam int SEARCH_FRAMES = 6;
