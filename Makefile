@@ -89,11 +89,12 @@ datasheet: deps rtl layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each on its share of the cores, and their reports follow in turn.
+# The configurations run side by side and their reports follow in turn. The column configuration may use every
+# core, because the other two finish within minutes and would otherwise leave theirs idle for the rest of the run.
 JOBS ?= $(shell nproc)
 JOBS_comparator ?= 2
 JOBS_ctia ?= 1
-JOBS_column ?= $(shell n=$$(($(JOBS) - $(JOBS_comparator))); [ $$n -gt 0 ] && echo $$n || echo 1)
+JOBS_column ?= $(JOBS)
 
 signoff: rtl layout
 	@mkdir -p build/logs

@@ -5,12 +5,22 @@ Comparator decisions in the channel, CTIA output stepped across the threshold
 * mid-point error moves it by up to 9 mV over the corners.
 .include ../cells/column.spice
 
-* supply and references
-.include power_up.spice
+* supply and references at their final values, so that the run starts from an operating point with the
+* DAC settled (its start-up from power-up takes about 1 ms, doc/notes/dac-settle-interval.md)
+vsupply vdd 0 {vdd}
+vmid_source vmid_source 0 {vmid}
+rmid vmid_source vmid 1k
+cmid vmid 0 10p
+ibias_source 0 ibias 200n
+rbias ibias 0 1g
+cbias ibias 0 1p
+iref_source 0 iref 35.2n
+rref iref 0 1g
+cref iref 0 1p
 
 * slot timing, through bridges as from the controller
 .param slot = 15u
-.param first = 980u
+.param first = 20u
 .param slots = 121
 .csparam stop = {first + slots*slot}
 vreset_clock reset_clock 0 pulse({vddd} 0 {first} 1u 1u 11u {slot})

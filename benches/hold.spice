@@ -2,7 +2,7 @@
 * The including deck sets t_scan, the start of the first frame that the array's periodic steady state
 * refers to, and drives cal, load_source and sdi_source.
 .include ../cells/column.spice
-.include pixels_hold.spice
+.include pixels_near.spice
 .include array.spice
 .include track_blind.spice
 

@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before design work began. The reviewers had the specification and the
 plan only, worked concrete cases through it by hand, and reported faults that they could show. A second reading
 of the plan added two more cases (S1 and S2). Closing the corners and drawing the core showed three more (C1 to
-C3), which a review could have found earlier. The table keeps each failing case, its severity, the fix taken and
+C3), which a review could have found earlier. The shutterless hold mode was reviewed in the same way before it
+was built (H1 to H6). The table keeps each failing case, its severity, the fix taken and
 the test or run that covers it now. "Pending" means that the covering part is not built yet and stands in
 ``signoff/pending``.
 
@@ -29,9 +30,13 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - The shared DAC gate line charges from 35 nA and settles about 40 us after power-up, so pixel 0's first
        trial integrates with an unsettled DAC and can lose its MSB for good.
      - serious
-     - A settle interval of 32 clocks (320 us) after ``cal`` before frame 1. The channel bench starts at
-       power-up with the supply and both references ramping from zero.
-     - The ``column`` bench, which ramps vdd, ibias, iref and vmid from zero and runs the settle interval.
+     - A settle interval after ``cal`` before frame 1, first 32 clocks (320 us). Holding the DAC's reference
+       drains at vmid (H2) made its PMOS loop settle in up to 1 ms, and the interval is now 96 clocks (960 us,
+       ``doc/notes/dac-settle-interval.md``). The channel benches start at power-up with the supply and both
+       references ramping from zero.
+     - The project's row ``dac_start`` (``dac_start`` bench, every corner): the trim of frame 1's first trial,
+       averaged over its integration after power-up, within 0.1 nA of its settled value. The ``column`` bench
+       runs the settle interval from power-up.
    * - R3
      - With 40 um² DAC units and a 15 mV comparator offset the mismatch residual is 44 to 46 mV, over the
        40 mV window.
@@ -120,7 +125,7 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - The project's rows ``decisions_count``, ``decisions_wrong`` and ``decisions_near`` (``decisions`` bench,
        121 strobes stepped by 0.1 mV across the threshold, every corner), the rows ``function``, ``residual``
        and ``convergence`` at every corner, and the project's row ``near_function`` (every detector error within
-       0.1 nA of a threshold, tt). ``doc/notes/column-slow-stall.md``.
+       0.1 nA of a threshold, tt, in the ``hold`` bench's calibration). ``doc/notes/column-slow-stall.md``.
    * - C2
      - The DAC's reference loop is a feedback amplifier whose stability no bench showed. Its gate line peaked
        by 2.7 dB in closed loop at fast, beyond the 2.3 dB of a two-pole loop with 45 degrees of margin.
@@ -137,6 +142,54 @@ the test or run that covers it now. "Pending" means that the covering part is no
        the vdd rail and both crossings twisted about the centre line. The extracted offset is +0.26 mV.
      - Row ``comparator_offset`` on the extracted netlist, 50 samples, in ``signoff/comparator.toml`` and
        ``signoff/column.toml``. ``doc/notes/comparator-layout-coupling.md``.
+   * - H1
+     - Codes found at ff and 27 C and read at ff and 70 C: with the first targets for each drift the hold
+       budget sums to 48 mV against 40 mV, because terms were left out.
+     - serious
+     - Every term in the budget, and tighter targets: the DAC's mid-point drift under 0.2 nA, its LSB against
+       iref/32 moving under 0.3 %, the tracking reference against V_B/R_blind moving under 0.1 %.
+     - The project's rows ``trim_drift`` (at most 0.3 nA over all codes, every corner), ``track_drift`` (at most
+       0.1 %) and ``hold_residual`` (at most 40 mV, every corner, ``hold`` bench).
+   * - H2
+     - A change of supply moves every stored trim: at ff and 70 C the trim of code 56 is −32.35 nA at 1.32 V and
+       −31.40 nA at 1.08 V, because the reference drains sat two Vgs above ground while the sinks sat at vmid.
+     - serious
+     - Both reference drains held at vmid by differential pairs that drive the gate lines, which also keeps the
+       lines' gate current out of the reference (``doc/notes/dac-drift.md``).
+     - The project's rows ``trim_drift`` (other supply end at 27 C, every corner), ``dac_midpoint`` (within
+       ±1 LSB, every corner), ``dac_loop_peaking`` and ``dac_loop_track_peaking`` for the two new loops, and
+       ``dac_start``. The planted fault ``tests/faults/dac_sense_reference.patch`` (NMOS sense pair on the
+       wrong reference net) is caught by ``trim_drift``.
+   * - H3
+     - The tracking reference's copy drives the DAC's iref node, which sits elsewhere than the blind bolometer
+       and moves with temperature, so a plain copy is 2.6 to 4.6 % low and drifts by 1.3 %.
+     - serious
+     - Both PMOS sources of ``track`` are cascoded with one shared gate.
+     - The project's rows ``track_error`` (within 2 % with the DAC as load at 0, 27 and 70 C), ``track_drift``,
+       ``track_stability`` and ``track_start_up``, every corner.
+   * - H4
+     - A DAC whose mid-point moves from +0.9 to −1.1 nA passes a ±1 LSB mid-point row and still drifts by 2 nA,
+       and pixels near the middle of their code steps hide it from a hold bench.
+     - moderate
+     - A trim-drift row on the DAC with the tracking reference, and a hold bench whose pixels sit within
+       0.1 nA of a decision threshold (``benches/pixels_near.spice``), so that each starts half an LSB from its
+       code.
+     - The project's rows ``trim_drift`` and ``hold_residual``.
+   * - H5
+     - The column cell could not be drawn 70 um wide as first described: the comparator beside the CTIA makes
+       77 um, and the DAC's long units in a row would take millimetres.
+     - moderate
+     - Comparator above the CTIA, DAC units side by side across the width with a two-dimensional centroid
+       for each bit, and a controller core 70 um wide.
+     - Pending: the drawn channel is not built yet (``signoff/pending``).
+   * - H6
+     - A calibration to ``done`` plus 96 shift clocks and two reads could take 8 to 13 CPU-minutes at tt on the
+       column bench's run times.
+     - moderate
+     - The calibration stops once the codes are out, the two reads at tt run side by side from one code file,
+       and the DAC's units stay merged in groups.
+     - The ``hold`` bench. Its calibration (16.6 ms) and reads (3.1 ms each) took about 13 and 2 CPU-minutes a
+       corner on a loaded machine, over the 12 CPU-minutes aimed at.
 
 Cases found sound in the review: the SAR polarity and half-LSB rounding, the slot timing and the sampling of
 ``dec``, OTA headroom at the slow corner, the reset switch at half-supply gate drive, DAC compliance, StrongARM

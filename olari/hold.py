@@ -144,6 +144,7 @@ def main():
         print(f"{pixel:5d} {codes[pixel]:5d} {calibrated[pixel]:8.2f} "
               + " ".join(f"{residuals[pixel]:10.2f}" for residuals in reads))
     print(f"calibrated_mv = {max(abs(value) for value in calibrated):.3f}")
+    print(f"calibrated_ok = {sum(abs(value) <= WINDOW_MV for value in calibrated)}")
     for read_temp, residuals in zip(temperatures, reads):
         print(f"residual_{read_temp:g}C_mv = {max(abs(value) for value in residuals):.3f}")
     print(f"residual_mv = {max(abs(value) for residuals in reads for value in residuals):.3f}")
