@@ -25,7 +25,16 @@ offset never uses up integrator swing.
 A CTIA (single-stage folded-cascode OTA, 4 pF cap_cmim, CMOS reset switch) integrates the selected pixel's
 detector-minus-reference current plus the DAC's trim current for 100 us. A StrongARM latch compares its output
 with vmid at the end of each integration, and the controller (`rtl/column_ctrl.sv`) keeps or clears the bit
-under trial. The DAC sources (31.5 − code + ½·round) LSB into `in`, with an LSB of iref/32 = 1.1 nA.
+under trial. The DAC sources (31.5 − code + ½·round) LSB into `in`, with an LSB of iref/32 = 1.1 nA. Its NMOS
+reference and the PMOS reference of its fixed source each have their drain held at vmid by a small loop, as the
+outputs' drains are, so that the trims hold over temperature and supply.
+
+The channel also has a shutterless hold mode for cameras without a shutter, which cannot calibrate in the field.
+The codes are found once at 27 C behind a uniform source, shifted out through a serial code port (`load`, `sdi`,
+`sdo`) and stored outside the chip, then loaded back at every power-up. The detectors are then biased from a fixed
+V_B of 0.2 V, so each error scales with R(T0)/R(T) as the die warms, and the DAC's reference comes from the
+tracking reference `track`, which copies V_B/R_blind(T) of a blind bolometer, so that the trims scale the same
+way. Each pixel then stays within ±40 mV of mid-scale from 0 to 70 C and from 1.08 to 1.32 V.
 
 ## Results
 
@@ -96,7 +105,8 @@ cross-coupled and its gate and latch crossings twisted. Cint is one cap_cmim ove
 | `ota` | `cells/ota.spice` | folded-cascode OTA, NMOS input pair in two halves a side |
 | `ctia` | `cells/ctia.spice` | OTA, Cint (cap_cmim, 4 pF), CMOS reset switch and its driver |
 | `comparator` | `cells/comparator.spice` | StrongARM latch with sampled inputs, buffered NAND SR latch, strobe buffer |
-| `dac` | `cells/dac.spice` | NMOS binary sink array, PMOS fixed source of 31.5 units, switched half unit, steering switches, code drivers |
+| `dac` | `cells/dac.spice` | NMOS binary sink array, PMOS fixed source of 31.5 units, switched half unit, steering switches, code drivers, NMOS and PMOS references with their drains held at vmid by sense pairs |
+| `track` | `cells/track.spice` | tracking reference: folded-cascode amplifier with a PMOS input pair holding the blind bolometer at `vbias`, cascoded PMOS source and matched copy into the DAC's `iref` |
 | `column` | `cells/column.spice` | the three blocks wired as the channel, with estimated loads of the wires between them |
 | `column_ctrl` | `rtl/column_ctrl.sv` | settle interval, slot and frame timing, per-pixel SAR, 16 × 6-bit code store, limit flags |
 | `column_model` | `model/column_model.sv` | real-number model of the channel and the bolometer pair, run under `column_ctrl` in Icarus |
@@ -116,19 +126,32 @@ cross-coupled and its gate and latch crossings twisted. Cint is one cap_cmim ove
 | `dec` | out | digital | 1 when out > vmid at the strobe |
 | `code[5:0]`, `round` | in | digital | trim code, and the half LSB used during the search |
 | `clk`, `rst_n`, `cal` | in | digital | 100 kHz clock, active-low reset, start of calibration |
+| `load`, `sdi` | in | digital | code port: while `load` is high outside a calibration, each rising `clk` edge shifts the 96-bit code store towards `sdo` and takes `sdi` in |
+| `sdo` | out | digital | code port: the bit that leaves the store, pixel 0's bit 5 first |
 | `row[3:0]`, `row_en` | out | digital | selected pixel, and its bias enable (low in reset, idle and settle) |
-| `done`, `limit` | out | digital | calibration finished; the selected pixel's code is at an end and its last decision pointed outward |
+| `done`, `limit` | out | digital | calibration finished or codes loaded; the selected pixel's code is at an end and its last decision pointed outward (cleared by a load) |
+| `vbias` | in | 0.2 V | V_B, the bias of the blind bolometer, `track` only |
+| `blind` | analog | at vbias | to the blind bolometer string, 5.68 MΩ at 27 C, `track` only |
 
 ## Operation
 
-After `rst_n` is released and `cal` rises, the controller holds the CTIA in reset for 32 clocks (320 us) while
-the DAC's gate line settles, with `row_en` low so that no detector is biased. A pixel slot is then 13 clocks:
+After `rst_n` is released and `cal` rises, the controller holds the CTIA in reset for 96 clocks (960 us) while
+the DAC's gate lines settle, with `row_en` low so that no detector is biased. A pixel slot is then 13 clocks:
 reset for 2 clocks while `row` and `code` change, integration for exactly 10 clocks, and 1 clock with `strobe`
 high. The controller reads `dec` at the next edge. In frames 1 to 6 it tries one bit a frame from the MSB down,
 with `round` adding half an LSB so that the search rounds to the nearest code. Frame 7 applies the final codes
 with `round` off, `done` rises at its end, and readout frames follow with the codes held. An end-code pixel whose
 frame-7 decision still points outward is flagged in `limit`, which also marks a pixel in the last half LSB of
 the range.
+
+In idle and in the readout frames after `done`, `load` turns the code store into one 96-bit shift register,
+pixel 0's bit 5 nearest `sdo` and pixel 15's bit 0 nearest `sdi`. A reader changes `load` and `sdi` and samples
+`sdo` on the falling clock edge. One pass of 96 clocks reads the stored codes out while it writes new ones, and a
+stream shifted back in the same order restores the same codes. While `load` is high the CTIA is held in reset
+with `row_en`, `strobe` and `done` low. At the first clock edge after `load` falls, readout frames start at
+pixel 0 with the loaded codes and `round` off, and `done` is high. A load clears every limit flag, because no
+frame-7 decision has been taken on the codes that came in. A `cal` during a load starts a calibration, a `load`
+during a calibration is ignored until `done`, and `rst_n` clears the store.
 
 ## Verification
 
