@@ -1,8 +1,9 @@
 // Real-number model of the column readout channel, driven by the controller's outputs.
 // The selected pixel's detector-minus-reference current and the DAC's trim current are integrated while reset
 // is low, and at the rising edge of strobe the comparator compares out with vmid. The bolometer pair follows the
-// array bench (R(T) = R(T0)(1 + alpha(T - T0)), C_th dT/dt + G_th T = eta P_IR + P_bias while selected), and
-// the block parameters come from a parameter file that the model bench writes from block simulations.
+// array bench (R(T) = R(T0)(1 + alpha(T - T0)), C_th dT/dt + G_th T = eta P_IR + P_bias while selected), with
+// the reference current held at I_B or, for the shutterless mode, both biased from the fixed V_B = I_B R_ref(T0).
+// The block parameters come from a parameter file that the model bench writes from block simulations.
 
 `timescale 1ns / 1ps
 
@@ -39,6 +40,7 @@ module column_model (
   real tsub_c = 27.0;
   bit self_heating = 1'b1;
   bit warm_start = 1'b1;
+  bit fixed_bias = 1'b0;
   int pixels = 16;
 
   // block parameters, ideal until a file is loaded
@@ -83,25 +85,27 @@ module column_model (
     rdet0 = RREF0_OHM / (1.0 + error_na[k] * 1e-9 / IB_A);
     rref = RREF0_OHM * (1.0 + ALPHA * (tsub_c - T0_C));
     rdet = rdet0 * (1.0 + ALPHA * (tsub_c + rise - T0_C));
+    if (fixed_bias) return IB_A * RREF0_OHM * (1.0 / rdet - 1.0 / rref) * 1e9;
     return IB_A * (rref / rdet - 1.0) * 1e9;
   endfunction
 
   function automatic real heating_w(input int k, input real rise);
     real rdet0, bias_v;
     rdet0 = RREF0_OHM / (1.0 + error_na[k] * 1e-9 / IB_A);
-    bias_v = IB_A * RREF0_OHM * (1.0 + ALPHA * (tsub_c - T0_C));
+    bias_v = fixed_bias ? IB_A * RREF0_OHM : IB_A * RREF0_OHM * (1.0 + ALPHA * (tsub_c - T0_C));
     return bias_v * bias_v / (rdet0 * (1.0 + ALPHA * (tsub_c + rise - T0_C)));
   endfunction
 
   // Periodic steady state at the start of frame 1 for pixel k, heated in slot k of every frame. We take the bias
   // power at T0, as the array bench does, so that the model starts where the transistor benches start at every
-  // substrate temperature.
+  // substrate temperature. Under the fixed bias that power scales with R(T0)/R(T), as in the array bench.
   function automatic real warm_rise(input int k);
     real rdet0, power, peak, frame_s;
     if (k >= pixels) return 0.0;
     frame_s = pixels * SLOT_S;
     rdet0 = RREF0_OHM / (1.0 + error_na[k] * 1e-9 / IB_A);
     power = IB_A * IB_A * RREF0_OHM * RREF0_OHM / rdet0;
+    if (fixed_bias) power = power / (1.0 + ALPHA * (tsub_c - T0_C));
     peak = power / GTH_W_PER_K * (1.0 - $exp(-SLOT_S / TAU_S)) / (1.0 - $exp(-frame_s / TAU_S));
     return peak * $exp(-(frame_s - (k + 1) * SLOT_S) / TAU_S);
   endfunction

@@ -1,11 +1,14 @@
-"""Real-number channel model: parameters from block simulations, runs under the controller, agreement."""
+"""Real-number channel model: parameters from block simulations, runs under the controller, agreement, and the
+shutterless hold sweep."""
 
 import argparse
+import concurrent.futures
 import csv
 import json
 import math
 import os
 import re
+import resource
 import subprocess
 import tempfile
 from pathlib import Path
@@ -28,6 +31,11 @@ TARGETS_NA = (-16.0, 16.0)
 NAMES = ("vdd_v", "vmid_v", "lsb_na", "gain_mv_per_na", "pedestal_mv", "offset_mv")
 TEST_INDEX = 32 + CODES  # the CTIA deck's DAC code 32 with round on
 CPU_SECONDS = {}
+T0_C = 27.0
+DIE_RANGE_C = (0.0, 70.0)
+CORNER_ORDER = ("tt", "slow", "fast")
+# parameter file of a model bench run for each source of the DAC's iref
+PARAMS_FILES = {"bench": "model_params.txt", "track": "model_params_track.txt"}
 
 
 class ModelError(ValueError):
@@ -177,19 +185,27 @@ def parse_model_output(text, pixels):
     return strobes, table
 
 
-def run_model(vvp, params_path, errors_na, tsub_c, folder, pixels, self_heating=True, name="model"):
-    """Strobe and pixel tables of one calibration of the model."""
+def model_output(vvp, params_path, errors_na, tsub_c, folder, pixels, options, name):
+    """What one run of the model prints; options are more plusargs."""
     if len(errors_na) != pixels:
         raise ModelError(f"{len(errors_na)} errors for {pixels} pixels")
     errors_path = Path(folder) / f"{name}_errors.txt"
     errors_path.write_text("".join(f"{error:.6f}\n" for error in errors_na))
-    command = ["vvp", "-n", str(vvp), f"+model_params={params_path}", f"+errors={errors_path}",
-               f"+tsub={tsub_c}", f"+self_heating={int(self_heating)}"]
+    command = ["vvp", "-n", str(vvp), f"+model_params={params_path}", f"+errors={errors_path}", f"+tsub={tsub_c}",
+               *options]
     result = subprocess.run(command, capture_output=True, text=True)
     (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"the model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return parse_model_output(result.stdout, pixels)
+    return result.stdout
+
+
+def run_model(vvp, params_path, errors_na, tsub_c, folder, pixels, self_heating=True, name="model",
+              fixed_bias=False):
+    """Strobe and pixel tables of one calibration of the model."""
+    options = [f"+self_heating={int(self_heating)}"] + ["+fixed_bias=1"] * fixed_bias
+    return parse_model_output(model_output(vvp, params_path, errors_na, tsub_c, folder, pixels, options, name),
+                              pixels)
 
 
 def thresholds_na(params):
@@ -253,6 +269,26 @@ def ngspice(deck, folder, name, header, netlist, outputs, extra=()):
 
 # the model bench
 
+def track_requested(environment):
+    """Whether the run asks for the DAC levels with the tracking reference too (signoff sim ... --at track=1)."""
+    word = environment.get("SIGNOFF_TRACK", "0")
+    try:
+        return float(word) != 0
+    except ValueError:
+        raise ModelError(f"track reads {word!r}, expected 0 or 1") from None
+
+
+def track_dac_levels(folder, header, netlist):
+    """The DAC's 128 levels with its iref from the tracking reference and the blind bolometer string."""
+    extra = []
+    # The model bench's cells leave track out, so its schematic is included here.
+    if not re.search(r"(?im)^\.subckt\s+track\s", Path(netlist).read_text()):
+        extra.append(f".include {ROOT / 'cells' / 'track.spice'}")
+    ngspice(ROOT / "benches" / "model_dac_track.sp", folder, "model_dac_track", header, netlist,
+            ["model_dac_track.txt"], extra)
+    return read_dac_levels(Path(folder) / "model_dac_track.txt")
+
+
 def block_parameters(folder, header, netlist, vdd, vmid):
     benches = ROOT / "benches"
     ngspice(benches / "model_dac.sp", folder, "model_dac", header, netlist, ["model_dac.txt"])
@@ -282,6 +318,14 @@ def bench():
     for name in NAMES[2:]:
         print(f"{name} = {params[name]:.4f}")
     print(f"ctia_fit_mv = {fit:.4f}")
+
+    # the same blocks with the tracking reference's DAC levels, for the hold sweep only
+    if track_requested(os.environ):
+        levels = track_dac_levels(folder, header, netlist)
+        tracked = dict(params, lsb_na=lsb_na(levels), dac_na=[float(x) for x in levels])
+        write_params(folder / PARAMS_FILES["track"], tracked,
+                     [f"corner {corner}, DAC with the tracking reference, CTIA and comparator of this run"])
+        print(f"track_lsb_na = {tracked['lsb_na']:.4f}")
 
     # the column bench's pixels
     vvp = compile_model(folder, PIXELS)
@@ -365,7 +409,7 @@ def read_errors(path, pixels=PIXELS):
     return [values[start:start + pixels] for start in range(0, len(values), pixels)]
 
 
-def sweep(params_path, error_sets, temperatures, self_heating=True, pixels=PIXELS):
+def sweep(params_path, error_sets, temperatures, self_heating=True, pixels=PIXELS, fixed_bias=False):
     """One model calibration for every error set at every substrate temperature, as table rows."""
     read_params(params_path)
     rows = []
@@ -374,9 +418,186 @@ def sweep(params_path, error_sets, temperatures, self_heating=True, pixels=PIXEL
         for number, errors in enumerate(error_sets):
             for temperature in temperatures:
                 _, table = run_model(vvp, Path(params_path).resolve(), errors, temperature, folder, pixels,
-                                     self_heating)
+                                     self_heating, fixed_bias=fixed_bias)
                 rows += [dict(set=number, tsub_c=temperature, **row) for row in table]
     return rows
+
+
+# shutterless hold: codes found at T0, loaded back at other die temperatures
+
+def model_runs(folder):
+    """Run folders of the model bench in a signoff sim --out folder, by corner and temperature. signoff names
+    each run CORNER_temp_T, with any other --at parameters after it."""
+    runs = {}
+    for path in sorted(Path(folder).glob("spec/model/*/model_params.txt")):
+        match = re.fullmatch(r"(\w+?)_temp_(-?\d+(?:\.\d*)?)(?:_.+)?", path.parent.name)
+        if not match:
+            raise ModelError(f"{path.parent}: the run's name gives no temperature (signoff sim ... --at temp=...)")
+        runs.setdefault(match.group(1), {})[float(match.group(2))] = path.parent
+    if not runs:
+        raise ModelError(f"{folder}: no run of the model bench")
+    order = {name: index for index, name in enumerate(CORNER_ORDER)}
+    return {corner: runs[corner] for corner in sorted(runs, key=lambda name: (order.get(name, len(order)), name))}
+
+
+def interpolate_params(points, temp):
+    """Block parameters at temp, linear between the block runs on either side; points maps each run's
+    temperature to its parameters, whose supply and vmid must agree."""
+    temperatures = sorted(points)
+    listed = ", ".join(f"{t:g}" for t in temperatures)
+    if not temperatures or not temperatures[0] <= temp <= temperatures[-1]:
+        raise ModelError(f"no block runs on both sides of {temp:g} C (runs at {listed} C)" if listed
+                         else f"no block runs for {temp:g} C")
+    for name in NAMES[:2]:
+        if len({points[t][name] for t in temperatures}) != 1:
+            raise ModelError(f"{name} differs between the block runs at {listed} C")
+    lower = max(t for t in temperatures if t <= temp)
+    upper = min(t for t in temperatures if t >= temp)
+    share = 0.0 if upper == lower else (temp - lower) / (upper - lower)
+    mixed = {name: (1 - share) * points[lower][name] + share * points[upper][name] for name in NAMES}
+    mixed["dac_na"] = [(1 - share) * low + share * high
+                       for low, high in zip(points[lower]["dac_na"], points[upper]["dac_na"])]
+    return mixed
+
+
+def die_temperatures(step, low=DIE_RANGE_C[0], high=DIE_RANGE_C[1]):
+    """low to high in equal steps, with T0 added."""
+    count = round((high - low) / step) if step > 0 else 0
+    if count < 1 or abs(low + count * step - high) > 1e-9:
+        raise ModelError(f"a step of {step:g} C does not divide {low:g} to {high:g} C")
+    return sorted({low + index * step for index in range(count + 1)} | {T0_C})
+
+
+def parse_hold_output(text, pixels):
+    """Calibration table, the codes shifted out, and the read rows (tsub_c, pixel, code, round, residual_mv,
+    applied_na) of a hold run."""
+    _, table = parse_model_output(text, pixels)
+    chain, reads = [], []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0] not in ("chain", "read"):
+            continue
+        try:
+            if words[0] == "chain" and len(words) == 3:
+                chain.append((int(words[1]), int(words[2])))
+            elif words[0] == "read" and len(words) == 7:
+                reads.append({"tsub_c": float(words[1]), "pixel": int(words[2]), "code": int(words[3]),
+                              "round": int(words[4]), "residual_mv": float(words[5]), "applied_na": float(words[6])})
+            else:
+                raise ValueError
+        except ValueError:
+            raise ModelError(f"garbled model line {line[:80]!r}") from None
+    if [pixel for pixel, _ in chain] != list(range(pixels)):
+        raise ModelError(f"the model run shifted out {len(chain)} of {pixels} codes")
+    return table, [code for _, code in chain], reads
+
+
+def check_reads(codes, reads, temperatures, pixels):
+    """Each read must be one readout frame, pixel 0 first, with round off and the loaded codes."""
+    if len(reads) != pixels * len(temperatures):
+        raise ModelError(f"{len(reads)} read strobes, not {pixels} at each of {len(temperatures)} temperatures")
+    for index, row in enumerate(reads):
+        temp, pixel = temperatures[index // pixels], index % pixels
+        if abs(row["tsub_c"] - temp) > 1e-3 or row["pixel"] != pixel:
+            raise ModelError(f"read strobe {index} is pixel {row['pixel']} at {row['tsub_c']:g} C, "
+                             f"expected pixel {pixel} at {temp:g} C")
+        if row["round"] != 0 or row["code"] != codes[pixel]:
+            raise ModelError(f"at {temp:g} C pixel {pixel} read code {row['code']} with round {row['round']}, "
+                             f"not the loaded {codes[pixel]} with round off")
+
+
+def run_hold(vvp, params_path, errors_na, reads, folder, pixels, self_heating=True, fixed_bias=True, name="hold"):
+    """Codes found by a calibration at T0 with params_path, shifted out, and loaded back for one readout frame at
+    each (temperature, parameter file) of reads. The calibration table and the read rows."""
+    reads_path = Path(folder) / f"{name}_reads.txt"
+    reads_path.write_text("".join(f"{temp:g} {Path(path).resolve()}\n" for temp, path in reads))
+    options = [f"+self_heating={int(self_heating)}", f"+fixed_bias={int(fixed_bias)}", f"+reads={reads_path}"]
+    text = model_output(vvp, params_path, errors_na, T0_C, folder, pixels, options, name)
+    table, codes, rows = parse_hold_output(text, pixels)
+    if codes != [row["code"] for row in table]:
+        raise ModelError(f"sdo gave {codes}, but the calibration ended on {[row['code'] for row in table]}")
+    check_reads(codes, rows, [temp for temp, _ in reads], pixels)
+    return table, rows
+
+
+def hold_sweep(points, error_sets, temperatures, folder, name, jobs=1, self_heating=True, pixels=PIXELS):
+    """Every error set calibrated at T0 and read at each temperature, with block parameters interpolated between
+    points (temperature to parameter dict) and the fixed bias; one row a pixel and temperature."""
+    if T0_C not in points:
+        raise ModelError(f"the codes are found at {T0_C:g} C, and no block run was made there")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    reads = []
+    for temp in temperatures:
+        path = folder / f"{name}-{temp:g}C.txt"
+        write_params(path, interpolate_params(points, temp),
+                     [f"{temp:g} C, linear between the block runs at {', '.join(f'{t:g}' for t in sorted(points))} C"])
+        reads.append((temp, path))
+    vvp = compile_model(folder, pixels)
+
+    def one(number):
+        errors = error_sets[number]
+        _, rows = run_hold(vvp, (folder / f"{name}-{T0_C:g}C.txt").resolve(), errors, reads, folder, pixels,
+                           self_heating, name=f"{name}-set{number}")
+        return [dict(set=number, tsub_c=row["tsub_c"], pixel=row["pixel"], error_na=errors[row["pixel"]],
+                     code=row["code"], residual_mv=row["residual_mv"], applied_na=row["applied_na"]) for row in rows]
+
+    with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
+        return [row for rows in pool.map(one, range(len(error_sets))) for row in rows]
+
+
+def worst_by_temperature(rows):
+    """Largest |residual_mv| at each tsub_c of the rows."""
+    worst = {}
+    for row in rows:
+        worst[row["tsub_c"]] = max(worst.get(row["tsub_c"], 0.0), abs(row["residual_mv"]))
+    return dict(sorted(worst.items()))
+
+
+def hold_table(title, columns):
+    """A Markdown table of worst residuals: columns maps a heading to {temperature: mV}."""
+    temperatures = sorted({temp for worst in columns.values() for temp in worst})
+    lines = [title, "", "| die (C) | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for temp in temperatures:
+        lines.append(f"| {temp:g} | " + " | ".join(f"{worst[temp]:.2f}" if temp in worst else "–"
+                                                   for worst in columns.values()) + " |")
+    return "\n".join(lines)
+
+
+def hold(options):
+    runs = model_runs(options.runs)
+    near = read_errors(options.errors)
+    error_sets = near + random_errors(options.random, options.seed) if options.random else near
+    temperatures = die_temperatures(options.step)
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    near_columns, random_columns = {}, {}
+    for corner, points in runs.items():
+        rows = []
+        for track, reference in enumerate(PARAMS_FILES):
+            missing = [str(folder) for folder in points.values() if not (folder / PARAMS_FILES[reference]).is_file()]
+            if missing:
+                raise ModelError(f"no {PARAMS_FILES[reference]} in {', '.join(missing)} (signoff sim ... --at track=1)")
+            chosen = {temp: read_params(folder / PARAMS_FILES[reference]) for temp, folder in points.items()}
+            found = hold_sweep(chosen, error_sets, temperatures, out / "runs", f"{corner}-{reference}", options.jobs)
+            rows += [dict(track=track, random=int(row["set"] >= len(near)), **row) for row in found]
+            heading = f"{corner} {'tracking' if track else 'bench iref'}"
+            near_columns[heading] = worst_by_temperature([row for row in found if row["set"] < len(near)])
+            if options.random:
+                random_columns[heading] = worst_by_temperature([row for row in found if row["set"] >= len(near)])
+        write_table(out / f"hold-{corner}.csv", rows)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(hold_table(f"Worst |out - vmid| (mV) of {options.errors}, codes of {T0_C:g} C", near_columns))
+    if options.random:
+        print()
+        print(hold_table(f"Worst |out - vmid| (mV) of {options.random} random sets within +-30 nA, seed "
+                         f"{options.seed}, codes of {T0_C:g} C", random_columns))
+    print()
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{len(error_sets)} error sets at {len(temperatures)} temperatures, {len(runs)} corners and 2 references; "
+          f"CPU time of the model runs {cpu / 60:.1f} min")
 
 
 def main(arguments=None):
@@ -391,14 +612,29 @@ def main(arguments=None):
     run.add_argument("--seed", type=int, default=1)
     run.add_argument("--tsub", type=float, nargs="+", default=[27.0], help="substrate temperatures in C")
     run.add_argument("--no-self-heating", action="store_true")
+    run.add_argument("--fixed-bias", action="store_true", help="detector and reference biased from the fixed V_B")
     run.add_argument("--out", required=True, help="table to write, .csv or .json")
+    hold_command = commands.add_parser("hold", help="codes found at 27 C and read from 0 to 70 C, fixed bias, "
+                                                    "with the bench's iref and with the tracking reference")
+    hold_command.add_argument("--runs", required=True,
+                              help="--out folder of signoff sim of the model bench with --at temp=0,27,70 --at track=1")
+    hold_command.add_argument("--errors", required=True, help="deck of .param err0 ... err15 lines")
+    hold_command.add_argument("--random", type=int, default=0, metavar="SETS",
+                              help="and this many sets of seeded random errors within +-30 nA")
+    hold_command.add_argument("--seed", type=int, default=1)
+    hold_command.add_argument("--step", type=float, default=5.0, help="die temperature step in C")
+    hold_command.add_argument("-j", "--jobs", type=int, default=1, help="model runs side by side")
+    hold_command.add_argument("--out", required=True, help="folder for hold-CORNER.csv and the runs")
     options = parser.parse_args(arguments)
 
     if options.command == "bench":
         bench()
         return
+    if options.command == "hold":
+        hold(options)
+        return
     error_sets = read_errors(options.errors) if options.errors else random_errors(options.random, options.seed)
-    rows = sweep(options.params, error_sets, options.tsub, not options.no_self_heating)
+    rows = sweep(options.params, error_sets, options.tsub, not options.no_self_heating, fixed_bias=options.fixed_bias)
     write_table(options.out, rows)
     worst = max(abs(row["residual_mv"]) for row in rows)
     print(f"{len(error_sets)} error sets at {len(options.tsub)} temperatures, worst residual {worst:.2f} mV")

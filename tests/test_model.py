@@ -325,3 +325,233 @@ def test_model_with_a_garbled_parameter_file_fails(tmp_path, model_vvp):
         model.run_model(model_vvp, tmp_path / "p.txt", [0.0] * 16, 27.0, tmp_path, 16)
     with pytest.raises(model.ModelError, match="failed"):
         model.run_model(model_vvp, tmp_path / "none.txt", [0.0] * 16, 27.0, tmp_path, 16)
+
+
+# fixed bias and the hold sweep
+
+def scale(temp, alpha=-0.002):
+    """R(T0)/R(T) of the bolometers."""
+    return 1 / (1 + alpha * (temp - model.T0_C))
+
+
+@needs_icarus
+@pytest.mark.parametrize("tsub", [0.0, 70.0])
+def test_fixed_bias_scales_each_error_by_the_reference(tmp_path, model_vvp, tsub):
+    model.write_params(tmp_path / "p.txt", params())
+    errors = [-30.0 + 4.0 * pixel for pixel in range(16)]
+    _, table = model.run_model(model_vvp, tmp_path / "p.txt", errors, tsub, tmp_path, 16, self_heating=False,
+                               fixed_bias=True)
+    assert [row["applied_na"] for row in table] == pytest.approx([error * scale(tsub) for error in errors], abs=1e-4)
+
+
+@needs_icarus
+def test_fixed_bias_at_t0_is_the_held_bias(tmp_path, model_vvp):
+    model.write_params(tmp_path / "p.txt", params())
+    errors = [-29.3 + 3.7 * pixel for pixel in range(16)]
+    runs = [model.run_model(model_vvp, tmp_path / "p.txt", errors, 27.0, tmp_path, 16, fixed_bias=fixed)[1]
+            for fixed in (False, True)]
+    assert [row["code"] for row in runs[0]] == [row["code"] for row in runs[1]]
+    assert [row["residual_mv"] for row in runs[0]] == pytest.approx([row["residual_mv"] for row in runs[1]], abs=1e-3)
+
+
+def hold_points(tmp_path, dac_at, temperatures=(0.0, 27.0, 70.0), **values):
+    """A parameter file at each temperature, with the DAC levels that dac_at(temperature) gives."""
+    reads = []
+    for temp in temperatures:
+        path = tmp_path / f"p{temp:g}.txt"
+        model.write_params(path, params(dac=dac_at(temp), **values))
+        reads.append((temp, path))
+    return reads
+
+
+# pixels on a code (zero residual at 27 C) and between codes, away from every threshold
+HOLD_ERRORS = [-(31.5 - code) * LSB + shift for code, shift in zip(range(4, 64, 4), [0.0, 0.3, -0.3] * 5)] + [0.2]
+
+
+@needs_icarus
+def test_hold_with_a_tracking_dac_keeps_the_fraction(tmp_path, model_vvp):
+    # errors and DAC levels both scale by R(T0)/R(T), so each residual does too, and a pixel on its code stays at 0
+    reads = hold_points(tmp_path, lambda temp: [level * scale(temp) for level in ideal_dac()])
+    table, rows = model.run_hold(model_vvp, tmp_path / "p27.txt", HOLD_ERRORS, reads, tmp_path, 16,
+                                 self_heating=False)
+    for row in rows:
+        calibrated = table[row["pixel"]]
+        assert row["residual_mv"] == pytest.approx(calibrated["residual_mv"] * scale(row["tsub_c"]), abs=2e-3)
+        assert row["applied_na"] == pytest.approx(HOLD_ERRORS[row["pixel"]] * scale(row["tsub_c"]), abs=1e-4)
+    on_code = [row["residual_mv"] for row in rows if row["pixel"] % 3 == 0 and row["pixel"] < 15]
+    assert on_code == pytest.approx([0.0] * len(on_code), abs=2e-3)
+
+
+@needs_icarus
+def test_hold_with_the_bench_iref_leaves_the_scaled_error(tmp_path, model_vvp):
+    dac = [value - 0.4 for value in ideal_dac()]
+    reads = hold_points(tmp_path, lambda temp: dac, gain=24.0, pedestal=1.5, offset=-0.5)
+    table, rows = model.run_hold(model_vvp, tmp_path / "p27.txt", HOLD_ERRORS, reads, tmp_path, 16,
+                                 self_heating=False)
+    for row in rows:
+        error, code = HOLD_ERRORS[row["pixel"]], table[row["pixel"]]["code"]
+        assert row["residual_mv"] == pytest.approx(1.5 - 24.0 * (error * scale(row["tsub_c"]) + dac[code]), abs=2e-3)
+    assert max(abs(row["residual_mv"]) for row in rows if row["tsub_c"] == 70.0) > 60
+
+
+@needs_icarus
+def test_hold_with_the_held_bias_and_a_fixed_dac_does_not_move(tmp_path, model_vvp):
+    reads = hold_points(tmp_path, lambda temp: ideal_dac())
+    table, rows = model.run_hold(model_vvp, tmp_path / "p27.txt", HOLD_ERRORS, reads, tmp_path, 16,
+                                 self_heating=False, fixed_bias=False)
+    for row in rows:
+        assert row["residual_mv"] == pytest.approx(table[row["pixel"]]["residual_mv"], abs=2e-3)
+
+
+@needs_icarus
+def test_hold_with_self_heating_reads_as_the_calibration_at_t0(tmp_path, model_vvp):
+    reads = hold_points(tmp_path, lambda temp: ideal_dac(), temperatures=(27.0,))
+    table, rows = model.run_hold(model_vvp, tmp_path / "p27.txt", HOLD_ERRORS, reads, tmp_path, 16)
+    assert [row["residual_mv"] for row in rows] == pytest.approx([row["residual_mv"] for row in table], abs=0.01)
+
+
+@needs_icarus
+def test_hold_sweep_interpolates_between_block_runs(tmp_path):
+    points = {temp: params(dac=[level * scale(temp) for level in ideal_dac()]) for temp in (0.0, 27.0, 70.0)}
+    rows = model.hold_sweep(points, [HOLD_ERRORS, HOLD_ERRORS[::-1]], [0.0, 13.5, 27.0, 70.0], tmp_path, "tt-track",
+                            jobs=2, self_heating=False)
+    assert len(rows) == 2 * 4 * 16
+    assert {row["set"] for row in rows} == {0, 1}
+    written = model.read_params(tmp_path / "tt-track-13.5C.txt")
+    middle_dac = [(cold + warm) / 2 for cold, warm in zip(points[0.0]["dac_na"], points[27.0]["dac_na"])]
+    assert written["dac_na"] == pytest.approx(middle_dac)
+    # A pixel on its code stays at 0 at the block runs' temperatures. Between them the DAC's scale is
+    # interpolated while the error's is exact, and the difference is left.
+    middle = (scale(0.0) + scale(27.0)) / 2
+    for row in rows:
+        if row["set"] == 0 and row["pixel"] % 3 == 0 and row["pixel"] < 15:
+            left = -25.0 * row["error_na"] * (scale(13.5) - middle) if row["tsub_c"] == 13.5 else 0.0
+            assert row["residual_mv"] == pytest.approx(left, abs=2e-3)
+
+
+@needs_icarus
+@pytest.mark.parametrize("damage", ["missing", "garbled", "empty", "parameters"])
+def test_hold_with_a_bad_read_list_fails(tmp_path, model_vvp, damage):
+    model.write_params(tmp_path / "p.txt", params())
+    reads_path = tmp_path / "reads.txt"
+    reads_path.write_text({"garbled": "hot p.txt\n", "empty": "", "parameters": f"70 {tmp_path / 'none.txt'}\n",
+                           "missing": ""}[damage])
+    if damage == "missing":
+        reads_path = tmp_path / "none.txt"
+    with pytest.raises(model.ModelError, match="failed"):
+        model.model_output(model_vvp, tmp_path / "p.txt", [0.0] * 16, 27.0, tmp_path, 16,
+                           ["+fixed_bias=1", f"+reads={reads_path}"], "hold")
+
+
+def hold_text(codes, reads):
+    text = "".join(f"strobe {i // 2 + 1} {i % 2} 32 1 1.0 0.0 1\n" for i in range(14))
+    text += "".join(f"pixel {pixel} 0.0 {code} 1.0 0.0 0\n" for pixel, code in enumerate(codes))
+    text += "".join(f"chain {pixel} {code}\n" for pixel, code in enumerate(codes))
+    return text + "".join(f"read {temp:.4f} {pixel} {code} {round_} {mv:.4f} 0.5\n"
+                          for temp, pixel, code, round_, mv in reads)
+
+
+def test_hold_output_is_read_and_checked():
+    reads = [(temp, pixel, code, 0, 3.0 * pixel) for temp in (0.0, 70.0) for pixel, code in enumerate((12, 40))]
+    table, codes, rows = model.parse_hold_output(hold_text([12, 40], reads), 2)
+    assert codes == [12, 40] and [row["code"] for row in table] == [12, 40]
+    assert rows[3] == {"tsub_c": 70.0, "pixel": 1, "code": 40, "round": 0, "residual_mv": 3.0, "applied_na": 0.5}
+    model.check_reads(codes, rows, [0.0, 70.0], 2)
+
+
+@pytest.mark.parametrize("damage", ["round", "code", "order", "short", "temperature"])
+def test_hold_reads_that_differ_from_the_loaded_codes_fail(damage):
+    reads = [[temp, pixel, code, 0, 1.0] for temp in (0.0, 70.0) for pixel, code in enumerate((12, 40))]
+    if damage == "round":
+        reads[2][3] = 1
+    if damage == "code":
+        reads[3][2] = 41
+    if damage == "order":
+        reads[0][1], reads[1][1] = 1, 0
+    if damage == "short":
+        reads = reads[:3]
+    if damage == "temperature":
+        reads[2][0] = 5.0
+    _, codes, rows = model.parse_hold_output(hold_text([12, 40], reads), 2)
+    with pytest.raises(model.ModelError):
+        model.check_reads(codes, rows, [0.0, 70.0], 2)
+
+
+def test_hold_output_garbled_fails():
+    text = hold_text([12, 40], [(0.0, 0, 12, 0, 1.0), (0.0, 1, 40, 0, 1.0)])
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.parse_hold_output(text.replace("read 0.0000 1 40 0", "read 0.0000 1 x 0"), 2)
+    with pytest.raises(model.ModelError, match="shifted out"):
+        model.parse_hold_output(text.replace("chain 1 40\n", ""), 2)
+
+
+def test_interpolated_parameters():
+    cold, warm = params(lsb=1.0, gain=26.0, offset=1.0), params(lsb=1.2, gain=24.0, offset=-1.0)
+    mixed = model.interpolate_params({0.0: cold, 27.0: warm, 70.0: warm}, 6.75)
+    assert mixed["gain_mv_per_na"] == pytest.approx(25.5)
+    assert mixed["offset_mv"] == pytest.approx(0.5)
+    assert mixed["dac_na"] == pytest.approx([0.75 * a + 0.25 * b for a, b in zip(cold["dac_na"], warm["dac_na"])])
+    assert model.interpolate_params({0.0: cold, 27.0: warm}, 27.0) == warm
+    assert model.interpolate_params({0.0: cold, 27.0: warm}, 0.0) == cold
+
+
+def test_interpolation_outside_the_runs_or_across_supplies_fails():
+    cold, warm = params(), params(gain=24.0)
+    with pytest.raises(model.ModelError, match="both sides"):
+        model.interpolate_params({0.0: cold, 27.0: warm}, 35.0)
+    with pytest.raises(model.ModelError, match="no block runs"):
+        model.interpolate_params({}, 27.0)
+    warm["vdd_v"] = 1.32
+    with pytest.raises(model.ModelError, match="vdd_v"):
+        model.interpolate_params({0.0: cold, 27.0: warm}, 10.0)
+
+
+def test_die_temperatures():
+    assert model.die_temperatures(5) == [0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70]
+    assert model.die_temperatures(35) == [0, 27, 35, 70]
+    for step in (4, 0, -5):
+        with pytest.raises(model.ModelError, match="step"):
+            model.die_temperatures(step)
+
+
+def test_model_runs_by_corner_and_temperature(tmp_path):
+    for name in ("slow_temp_0.0_track_1.0", "tt_temp_70.0_track_1.0", "tt_temp_0.0_track_1.0", "ss_1v08_temp_27.0"):
+        folder = tmp_path / "spec" / "model" / name
+        folder.mkdir(parents=True)
+        (folder / "model_params.txt").write_text("")
+    runs = model.model_runs(tmp_path)
+    assert list(runs) == ["tt", "slow", "ss_1v08"]
+    assert sorted(runs["tt"]) == [0.0, 70.0] and runs["tt"][70.0].name == "tt_temp_70.0_track_1.0"
+    (tmp_path / "spec" / "model" / "fast").mkdir()
+    (tmp_path / "spec" / "model" / "fast" / "model_params.txt").write_text("")
+    with pytest.raises(model.ModelError, match="temperature"):
+        model.model_runs(tmp_path)
+    with pytest.raises(model.ModelError, match="no run"):
+        model.model_runs(tmp_path / "none")
+
+
+def test_hold_without_the_tracking_runs_fails(tmp_path):
+    for temp in ("0.0", "27.0", "70.0"):
+        folder = tmp_path / "spec" / "model" / f"tt_temp_{temp}"
+        folder.mkdir(parents=True)
+        model.write_params(folder / "model_params.txt", params())
+    with pytest.raises(model.ModelError, match="track=1"):
+        model.main(["hold", "--runs", str(tmp_path), "--errors", str(model.ROOT / "benches" / "pixels_hold.spice"),
+                    "--out", str(tmp_path / "out")])
+
+
+def test_track_option_of_the_bench():
+    assert model.track_requested({"SIGNOFF_TRACK": "1.0"})
+    assert not model.track_requested({"SIGNOFF_TRACK": "0"}) and not model.track_requested({})
+    with pytest.raises(model.ModelError, match="track"):
+        model.track_requested({"SIGNOFF_TRACK": "yes"})
+
+
+def test_hold_table():
+    rows = [{"tsub_c": 0.0, "residual_mv": -41.0}, {"tsub_c": 0.0, "residual_mv": 12.0},
+            {"tsub_c": 70.0, "residual_mv": 3.5}]
+    worst = model.worst_by_temperature(rows)
+    assert worst == {0.0: 41.0, 70.0: 3.5}
+    lines = model.hold_table("Worst", {"tt bench iref": worst, "tt tracking": {0.0: 1.0}}).split("\n")
+    assert lines[2] == "| die (C) | tt bench iref | tt tracking |"
+    assert lines[4:] == ["| 0 | 41.00 | 1.00 |", "| 70 | 3.50 | – |"]
