@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet hold-sweep test pytest signoff clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -85,6 +85,23 @@ datasheet: deps rtl layout
 	  --caption "make datasheet: python3 -m olari.model run --random $(DATASHEET_SETS) --seed 1, substrate at the corner temperature"
 	klayout -zz -r layout/png.py -rd gds=build/gds/ctia.gds -rd png=doc/ctia-layout.png
 	klayout -zz -r layout/png.py -rd gds=build/gds/comparator.gds -rd png=doc/comparator-layout.png
+
+# Shutterless hold: the model bench at 0, 27 and 70 C, with the tracking reference's DAC levels too (track=1),
+# then codes found at 27 C and read from 0 to 70 C on the model, with the block parameters interpolated.
+# The last lines of the record are the CPU time of this shell and of the runs it started (user, system).
+HOLD_RUNS := build/signoff/hold-sweep
+HOLD_TABLES := build/hold-sweep
+HOLD_SETS ?= 100
+hold-sweep: deps rtl layout
+	@mkdir -p doc/runs
+	( echo "# make hold-sweep: signoff sim of the model bench with --corner tt,slow,fast --at temp=0,27,70 --at track=1, then python3 -m olari.model hold"; \
+	  $(SIGNOFF) sim signoff/column.toml model --corner tt,slow,fast --at temp=0,27,70 --at track=1 --samples 0 -j $(JOBS) --out $(HOLD_RUNS) && \
+	  echo && $(PYTHON) -m olari.model hold --runs $(HOLD_RUNS) --errors benches/pixels_hold.spice \
+	    --random $(HOLD_SETS) --seed 1 --step 5 -j $(JOBS) --out $(HOLD_TABLES); status=$$?; \
+	  echo; echo "# CPU time"; times; exit $$status; \
+	) > doc/runs/hold-sweep.txt 2>&1; status=$$?; cat doc/runs/hold-sweep.txt; [ $$status -eq 0 ] || exit $$status
+	$(PYTHON) -m olari.plots hold $(HOLD_TABLES) doc/model-hold.png \
+	  --caption "make hold-sweep: python3 -m olari.model hold --random $(HOLD_SETS) --seed 1, block runs at 0, 27 and 70 C"
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

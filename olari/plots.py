@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import io
 import math
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 from . import dac  # noqa: E402
 
@@ -18,6 +20,8 @@ CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 OTA_COLUMNS = ("frequency", "loop_gain", "loop_phase", "ota_gain")
 MODEL_COLUMNS = ("tsub_c", "pixel", "residual_mv")
+HOLD_COLUMNS = ("track", "tsub_c", "residual_mv")
+HOLD_LIMIT_MV = 40.0
 
 
 class PlotError(ValueError):
@@ -60,8 +64,15 @@ def _runs(folder, pattern):
     return paths
 
 
-def _save(figure, output):
-    figure.savefig(output, dpi=100, pil_kwargs={"optimize": True})
+def _save(figure, output, colours=None):
+    """PNG at 100 dpi, or with an adaptive palette of this many colours, which keeps a plot of many lines small."""
+    if colours is None:
+        figure.savefig(output, dpi=100, pil_kwargs={"optimize": True})
+    else:
+        buffer = io.BytesIO()
+        figure.savefig(buffer, dpi=100, format="png")
+        buffer.seek(0)
+        Image.open(buffer).convert("RGB").quantize(colours).save(output, optimize=True)
     plt.close(figure)
 
 
@@ -175,7 +186,42 @@ def histogram_plot(folder, output, caption):
     _save(figure, output)
 
 
-PLOTS = {"ota": ota_plot, "dac": dac_plot, "tsub": tsub_plot, "histogram": histogram_plot}
+def hold_worst(table):
+    """Worst |residual| at each die temperature, for the bench's iref (track 0) and the tracking reference (1)."""
+    if not set(np.unique(table["track"])) <= {0.0, 1.0}:
+        raise PlotError("the track column must hold 0 or 1")
+    worst = {}
+    for track in (0, 1):
+        chosen = table["track"] == track
+        if not chosen.any():
+            raise PlotError(f"no rows with track {track}")
+        temperatures = np.unique(table["tsub_c"][chosen])
+        worst[track] = (temperatures, np.array([np.abs(table["residual_mv"][chosen & (table["tsub_c"] == temp)]).max()
+                                                for temp in temperatures]))
+    return worst
+
+
+def hold_plot(folder, output, caption):
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for corner, path in _runs(folder, "hold-{corner}.csv").items():
+        for track, (temperatures, worst) in hold_worst(read_rows(path, HOLD_COLUMNS)).items():
+            reference = "tracking reference" if track else "bench iref"
+            axes.plot(temperatures, worst, color=COLOURS[corner], linestyle="-" if track else "--", marker=".",
+                      label=f"{corner}, {reference}: worst {worst.max():.1f} mV")
+    axes.axhline(HOLD_LIMIT_MV, color="grey", linewidth=0.7)
+    axes.annotate(f"{HOLD_LIMIT_MV:g} mV limit", (27, HOLD_LIMIT_MV), xytext=(0, 3), textcoords="offset points",
+                  fontsize=8, color="grey", horizontalalignment="center")
+    axes.set_xlabel("die temperature (C)")
+    axes.set_ylabel("worst |out - vmid| (mV)")
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(f"Model: worst residual with the codes of 27 C loaded back, fixed-bias array\n{caption}", fontsize=9)
+    figure.tight_layout()
+    _save(figure, output, colours=256)
+
+
+PLOTS = {"ota": ota_plot, "dac": dac_plot, "tsub": tsub_plot, "histogram": histogram_plot, "hold": hold_plot}
 
 
 def main(argv=None):

@@ -131,3 +131,49 @@ def test_missing_or_garbled_model_table_fails(tmp_path):
     path.write_text(path.read_text() + "0,70.0,2,0.5,31\n")
     with pytest.raises(plots.PlotError, match="not numbers"):
         plots.read_rows(path)
+
+
+def write_hold_table(path, worst_by_track, tsub=(0.0, 27.0, 70.0)):
+    """Two pixels a temperature, the second one at the worst residual, with the sign alternating."""
+    rows = []
+    for track, worst in worst_by_track.items():
+        for t, value in zip(tsub, worst):
+            rows += [f"{track},0,0,{t},0,1.0,31,{value / 2:.4f},1.0", f"{track},1,3,{t},1,-2.0,33,{-value:.4f},-2.0"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("track,random,set,tsub_c,pixel,error_na,code,residual_mv,applied_na\n" + "\n".join(rows) + "\n")
+
+
+def test_hold_worst_by_temperature(tmp_path):
+    path = tmp_path / "hold-tt.csv"
+    write_hold_table(path, {0: [60.0, 14.0, 75.0], 1: [22.0, 14.0, 25.0]})
+    worst = plots.hold_worst(plots.read_rows(path, plots.HOLD_COLUMNS))
+    assert list(worst[0][0]) == [0.0, 27.0, 70.0]
+    assert list(worst[0][1]) == [60.0, 14.0, 75.0] and list(worst[1][1]) == [22.0, 14.0, 25.0]
+
+
+def test_hold_plot_is_written_small(tmp_path):
+    for corner in plots.CORNERS:
+        write_hold_table(tmp_path / f"hold-{corner}.csv", {0: [60.0, 14.0, 75.0], 1: [22.0, 14.0, 25.0]},
+                         tsub=tuple(range(0, 71, 5)))
+    output = tmp_path / "hold.png"
+    plots.main(["hold", str(tmp_path), str(output), "--caption", "a command"])
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert output.stat().st_size < 60_000
+
+
+def test_missing_or_garbled_hold_table_fails(tmp_path):
+    for corner in ("tt", "fast"):
+        write_hold_table(tmp_path / f"hold-{corner}.csv", {0: [60.0, 14.0, 75.0], 1: [22.0, 14.0, 25.0]})
+    with pytest.raises(SystemExit, match="missing run output: .*hold-slow.csv"):
+        plots.main(["hold", str(tmp_path), str(tmp_path / "hold.png"), "--caption", "a command"])
+    assert not (tmp_path / "hold.png").exists()
+    path = tmp_path / "hold-tt.csv"
+    write_hold_table(path, {0: [60.0, 14.0, 75.0]})
+    with pytest.raises(plots.PlotError, match="track 1"):
+        plots.hold_worst(plots.read_rows(path, plots.HOLD_COLUMNS))
+    write_hold_table(path, {0: [60.0, 14.0, 75.0], 2: [1.0, 1.0, 1.0]})
+    with pytest.raises(plots.PlotError, match="0 or 1"):
+        plots.hold_worst(plots.read_rows(path, plots.HOLD_COLUMNS))
+    path.write_text(path.read_text().replace("tsub_c", "die"))
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.read_rows(path, plots.HOLD_COLUMNS)
