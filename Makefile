@@ -96,7 +96,7 @@ hold-sweep: deps rtl layout
 	@mkdir -p doc/runs
 	( echo "# make hold-sweep: signoff sim of the model bench with --corner tt,slow,fast --at temp=0,27,70 --at track=1, then python3 -m olari.model hold"; \
 	  $(SIGNOFF) sim signoff/column.toml model --corner tt,slow,fast --at temp=0,27,70 --at track=1 --samples 0 -j $(JOBS) --out $(HOLD_RUNS) && \
-	  echo && $(PYTHON) -m olari.model hold --runs $(HOLD_RUNS) --errors benches/pixels_hold.spice \
+	  echo && $(PYTHON) -m olari.model hold --runs $(HOLD_RUNS) --errors benches/pixels_near.spice \
 	    --random $(HOLD_SETS) --seed 1 --step 5 -j $(JOBS) --out $(HOLD_TABLES); status=$$?; \
 	  echo; echo "# CPU time"; times; exit $$status; \
 	) > doc/runs/hold-sweep.txt 2>&1; status=$$?; cat doc/runs/hold-sweep.txt; [ $$status -eq 0 ] || exit $$status

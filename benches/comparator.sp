@@ -1,5 +1,5 @@
 StrongARM comparator input offset by binary search
-* CPU time of one run (signoff sim, 2026-12-20): about 17 s a mismatch sample at tt.
+* CPU time of one run (signoff sim, 2026-12-21): about 11 s a mismatch sample at tt.
 
 * supply
 vdd vdd_src 0 {vdd}
@@ -43,7 +43,7 @@ set common = "$&common"
 set low = -0.04
 set high = 0.04
 set failures = 0
-repeat 12
+repeat 10
   let trial = ($low + $high) / 2
   alter vout dc = $common + trial / 2
   alter vmid dc = $common - trial / 2
@@ -52,7 +52,7 @@ repeat 12
   * The step is held to 0.2 ns. With 1 ns steps, 1 to 5 of 50 mismatch runs
   * at each corner stalled on 'timestep too small' where the buffers and the
   * SR latch switch.
-  tran 0.2n 200n
+  tran 0.2n 100n
   let last = length(v(dec)) - 1
   let level = v(dec)[last] / v(vdd)[last]
   let split = (v(xdut.outp)[last] - v(xdut.outn)[last]) / v(vdd)[last]

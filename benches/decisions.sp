@@ -1,6 +1,6 @@
 Comparator decisions in the channel, CTIA output stepped across the threshold
 * One 15 us slot a decision: reset 3 us, integration 10 us until the strobe, strobe 2 us. The current at
-* in steps by 0.04 nA a slot, so out - vmid at the strobe steps by about 0.1 mV from -6 to +6 mV around
+* in steps by 0.04 nA a slot, so out - vmid at the strobe steps by about 0.1 mV from -5 to +5 mV around
 * the point where the net current is zero. A first, one-slot run finds that point, since the DAC's
 * mid-point error moves it by up to 9 mV over the corners.
 .include ../cells/column.spice
@@ -21,7 +21,7 @@ cref iref 0 1p
 * slot timing, through bridges as from the controller
 .param slot = 15u
 .param first = 20u
-.param slots = 121
+.param slots = 101
 .csparam stop = {first + slots*slot}
 vreset_clock reset_clock 0 pulse({vddd} 0 {first} 1u 1u 11u {slot})
 vstrobe_clock strobe_clock 0 pulse(0 {vddd} {first + 10u} 1u 1u 1u {slot})
@@ -48,13 +48,13 @@ rcode0 code_low code0 5k
 rround code_high round 5k
 
 * line and the stepped input current, changed in the middle of each reset
-* out - vmid at the strobe of slot k is balance - gain*i, and i is set so that it is -6 mV + k*0.1 mV.
+* out - vmid at the strobe of slot k is balance - gain*i, and i is set so that it is -5 mV + k*0.1 mV.
 .param gain = {10u/4p}
 .param balance = 0
 .param first_step = {first + 13.5u}
 rline in vmid 100meg noisy=0
 cline in 0 1p
-binput 0 in i = {(balance - (-6m + 0.1m*max(0, floor((time - first_step)/slot) + 1)))/gain}
+binput 0 in i = {(balance - (-5m + 0.1m*max(0, floor((time - first_step)/slot) + 1)))/gain}
 
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column
 cdec dec 0 5f
@@ -67,11 +67,11 @@ save v(out) v(vmid) v(strobe) v(dec)
 * the step control of the channel benches (benches/calibration_run.spice)
 option reltol=1e-3 rshunt=1e12 trtol=1
 
-* balance point: the first slot's out - vmid is balance - 6 mV
+* balance point: the first slot's out - vmid is balance - 5 mV
 tran 1u $&first_stop 0 1u
 let difference = v(out) - v(vmid)
 meas tran first_input find difference at=$&first_strobe
-let found = first_input + 6m
+let found = first_input + 5m
 let found_mv = found*1e3
 echo balance_mv = $&found_mv
 alterparam balance = $&found

@@ -4,8 +4,10 @@
 * W/L = 1/325 and 52 um2 of gate in one long device. The narrow unit runs in
 * moderate inversion, which lowers both its noise and its mismatch against a
 * W/L = 1/100 unit of the same area.
+* Copies are fingers of one device, each 0.4 um wide, so that the kit draws the threshold and mobility
+* mismatch for their whole area and one width error for their whole width (doc/notes/dac-width-mismatch.md).
 .subckt dac_sink d g s b copies=1
-xm1 d g s b sg13_lv_nmos w=0.4u l=130u m={copies}
+xm1 d g s b sg13_lv_nmos w={0.4u*copies} l=130u ng={copies}
 .ends dac_sink
 
 * PMOS unit source, 1.1 nA
@@ -78,30 +80,15 @@ xroundb roundout gp roundmid vdd dac_source
 xsrin in round_b roundout vdd sg13_lv_pmos w=0.15u l=0.13u
 xsrmid vmid round_buf roundout vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* binary sink array
-* Bits of eight units or more are instances of four units each. The kit scales a copy's threshold and
-* mobility mismatch by 1/sqrt(m) but draws one width and one length error for the whole instance, so a
-* 4 nm width error on a 0.4 um unit moved all 32 units of bit 5 by 1 % together, as separate units would not
-* (doc/notes/dac-width-mismatch.md). Smaller groups keep the channel benches at 20 devices for the array.
+* binary sink array, one device a bit
 * bit 5
-xu5_0 bit5 gn vss vss dac_sink copies=4
-xu5_1 bit5 gn vss vss dac_sink copies=4
-xu5_2 bit5 gn vss vss dac_sink copies=4
-xu5_3 bit5 gn vss vss dac_sink copies=4
-xu5_4 bit5 gn vss vss dac_sink copies=4
-xu5_5 bit5 gn vss vss dac_sink copies=4
-xu5_6 bit5 gn vss vss dac_sink copies=4
-xu5_7 bit5 gn vss vss dac_sink copies=4
+xu5 bit5 gn vss vss dac_sink copies=32
 
 * bit 4
-xu4_0 bit4 gn vss vss dac_sink copies=4
-xu4_1 bit4 gn vss vss dac_sink copies=4
-xu4_2 bit4 gn vss vss dac_sink copies=4
-xu4_3 bit4 gn vss vss dac_sink copies=4
+xu4 bit4 gn vss vss dac_sink copies=16
 
 * bit 3
-xu3_0 bit3 gn vss vss dac_sink copies=4
-xu3_1 bit3 gn vss vss dac_sink copies=4
+xu3 bit3 gn vss vss dac_sink copies=8
 
 * bit 2
 xu2 bit2 gn vss vss dac_sink copies=4

@@ -280,12 +280,8 @@ def track_requested(environment):
 
 def track_dac_levels(folder, header, netlist):
     """The DAC's 128 levels with its iref from the tracking reference and the blind bolometer string."""
-    extra = []
-    # The model bench's cells leave track out, so its schematic is included here.
-    if not re.search(r"(?im)^\.subckt\s+track\s", Path(netlist).read_text()):
-        extra.append(f".include {ROOT / 'cells' / 'track.spice'}")
     ngspice(ROOT / "benches" / "model_dac_track.sp", folder, "model_dac_track", header, netlist,
-            ["model_dac_track.txt"], extra)
+            ["model_dac_track.txt"])
     return read_dac_levels(Path(folder) / "model_dac_track.txt")
 
 

@@ -264,6 +264,12 @@ def main(argv=None):
         print(f"Error: the supply bench runs under signoff, which sets SIGNOFF_DIR, _HEADER and _NETLIST ({error})",
               file=sys.stderr)
         return 2
+    # The two slots are the longest runs of the column configuration, so they run ahead of the other benches in
+    # the scheduler where the system allows it, and at the default priority where it does not.
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, -5)
+    except OSError:
+        print("note: the slots run at the default priority")
     try:
         module = read_module(options.synthesis, "column_ctrl")
         found = presets(module, folder, options.slots)

@@ -536,7 +536,7 @@ def test_hold_without_the_tracking_runs_fails(tmp_path):
         folder.mkdir(parents=True)
         model.write_params(folder / "model_params.txt", params())
     with pytest.raises(model.ModelError, match="track=1"):
-        model.main(["hold", "--runs", str(tmp_path), "--errors", str(model.ROOT / "benches" / "pixels_hold.spice"),
+        model.main(["hold", "--runs", str(tmp_path), "--errors", str(model.ROOT / "benches" / "pixels_near.spice"),
                     "--out", str(tmp_path / "out")])
 
 
