@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet hold-sweep test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet hold-bench-iref hold-sweep test pytest signoff clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -102,6 +102,15 @@ hold-sweep: deps rtl layout
 	) > doc/runs/hold-sweep.txt 2>&1; status=$$?; cat doc/runs/hold-sweep.txt; [ $$status -eq 0 ] || exit $$status
 	$(PYTHON) -m olari.plots hold $(HOLD_TABLES) doc/model-hold.png \
 	  --caption "make hold-sweep: python3 -m olari.model hold --random $(HOLD_SETS) --seed 1, block runs at 0, 27 and 70 C"
+
+# the hold bench with the bench's fixed iref in place of the tracking reference, at every corner, too long for CI
+hold-bench-iref: deps rtl layout
+	@mkdir -p doc/runs
+	{ echo "# make hold-bench-iref: signoff sim of the hold bench with -D hold_reference=bench, tracking reference left out"; \
+	  $(SIGNOFF) sim signoff/column.toml hold -D hold_reference=bench --corner tt,slow,fast --samples 0 -j 3 \
+	    --out build/signoff/hold-bench-iref; \
+	  for corner in tt slow fast; do echo "# $$corner"; cat build/signoff/hold-bench-iref/spec/hold/$$corner/command.log; done; \
+	} > doc/runs/hold-bench-iref.txt 2>&1; status=$$?; cat doc/runs/hold-bench-iref.txt; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 * Shutterless channel testbench: fixed-bias array, tracking reference, controller with its code port
 * The including deck sets t_scan, the start of the first frame that the array's periodic steady state
-* refers to, and drives cal, load_source and sdi_source.
+* refers to, and drives cal, load_source and sdi_source. olari/hold.py adds the DAC's reference, the tracking
+* reference (hold_track.spice) or the bench's source (hold_bench_iref.spice).
 .include ../cells/column.spice
 .include pixels_near.spice
 .include array.spice
@@ -13,9 +14,6 @@ rvbias bias_source vbias 10k
 cvbias vbias 0 10p
 .include clock.spice
 
-* tracking reference from the blind bolometer into the DAC's reference
-xblind blind blind_string
-xtrack blind vbias iref ibias vdd 0 track
 
 * the channel, its decision load and the array under the fixed bias
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column

@@ -1,5 +1,6 @@
 """Shutterless hold bench: codes found at 27 C, shifted out, loaded back at the corner's other temperature."""
 
+import argparse
 import concurrent.futures
 import os
 from pathlib import Path
@@ -95,20 +96,24 @@ def readout(plot, vdd, after):
     return [decision.code for decision in frame], [decision.residual_mv for decision in frame]
 
 
-def run(folder, header, netlist, deck, temp, extra=()):
+REFERENCES = {"track": "hold_track.spice", "bench": "hold_bench_iref.spice"}
+
+
+def run(folder, header, netlist, deck, temp, reference, extra=()):
     folder.mkdir(parents=True, exist_ok=True)
     run_header = decks.header_at(header, folder / "header.spice", temp=temp)
     controller = ROOT / "build" / "rtl" / "column_ctrl.vvp"
     if not controller.exists():
         raise HoldError(f"{controller} is missing; make rtl builds it")
     model = f'.model column_ctrl d_cosim simulation="ivlng" sim_args=["{controller}"]'
+    source = f".include {ROOT / 'benches' / REFERENCES[reference]}"
     decks.ngspice(ROOT / "benches" / deck, folder, Path(deck).stem, run_header, netlist, ["hold.raw"],
-                  [model, *extra], error=HoldError)
+                  [model, source, *extra], error=HoldError)
     return rawfile.read_plot(folder / "hold.raw", "Transient")
 
 
-def calibrate(folder, header, netlist, vdd):
-    plot = run(folder / "calibration", header, netlist, "hold_calibrate.sp", T0)
+def calibrate(folder, header, netlist, vdd, reference):
+    plot = run(folder / "calibration", header, netlist, "hold_calibrate.sp", T0, reference)
     codes = chain_codes(shifted_out(plot, vdd))
     found = channel.decisions(plot, vdd)
     if len(found) < 7 * PIXELS:
@@ -119,8 +124,9 @@ def calibrate(folder, header, netlist, vdd):
     return codes, [decision.residual_mv for decision in found[6 * PIXELS:7 * PIXELS]]
 
 
-def read(folder, header, netlist, vdd, temp, codes):
-    plot = run(folder / f"read_{temp:g}C", header, netlist, "hold_read.sp", temp, [sdi_source(chain_bits(codes))])
+def read(folder, header, netlist, vdd, temp, codes, reference):
+    plot = run(folder / f"read_{temp:g}C", header, netlist, "hold_read.sp", temp, reference,
+               [sdi_source(chain_bits(codes))])
     applied, residuals = readout(plot, vdd, LOAD_START + (CHAIN + 0.5) * CLOCK)
     if applied != list(codes):
         raise HoldError(f"the readout frame at {temp:g} C applied {applied}, not the loaded {list(codes)}")
@@ -128,16 +134,21 @@ def read(folder, header, netlist, vdd, temp, codes):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reference", choices=sorted(REFERENCES), default="track",
+                        help="the DAC's reference: the tracking reference, or the bench's fixed iref for the record")
+    options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
-    codes, calibrated = calibrate(folder, header, netlist, vdd)
+    codes, calibrated = calibrate(folder, header, netlist, vdd, options.reference)
     write_codes(folder / "codes.txt", codes)
     temperatures = read_temperatures(temp)
     with concurrent.futures.ThreadPoolExecutor(len(temperatures)) as pool:
         reads = list(pool.map(lambda read_temp: read(folder, header, netlist, vdd, read_temp,
-                                                     read_codes(folder / "codes.txt")), temperatures))
+                                                     read_codes(folder / "codes.txt"), options.reference),
+                              temperatures))
 
     print(f"{'pixel':>5} {'code':>5} {'27 C mV':>8} " + " ".join(f"{t:>5g} C mV" for t in temperatures))
     for pixel in range(PIXELS):

@@ -5,7 +5,9 @@ One channel reads a column of 16 pixels. Each pixel's detector-minus-reference c
 6-bit current DAC, is integrated for 100 us on 4 pF by a capacitive transimpedance amplifier (CTIA). At power-up
 the channel finds every pixel's trim code by a successive-approximation search over seven frames, so that each
 calibrated pixel integrates to within ±40 mV of mid-scale for detector errors anywhere in ±30 nA. The trim acts at
-the summing node, so a detector's offset never uses up integrator swing.
+the summing node, so a detector's offset never uses up integrator swing. In the shutterless hold mode the codes
+are found once, stored outside the chip through a serial code port and loaded back at power-up, and a tracking
+reference keeps them valid from 0 to 70 C and over the supply range (section Shutterless hold mode).
 
 ```
   array                              channel
@@ -38,8 +40,9 @@ the summing node, so a detector's offset never uses up integrator swing.
 | `cal` | in | digital | a rising edge starts a calibration |
 | `row[3:0]` | out | digital | selected pixel |
 | `row_en` | out | digital | bias enable of the selected pixel, low in reset, idle and the settle interval |
-| `done` | out | digital | high from the end of frame 7 until the next `cal` or reset |
-| `limit` | out | digital | the selected pixel's code is at an end and its frame-7 decision pointed outward |
+| `done` | out | digital | high from the end of frame 7, and from the first clock after `load` falls, until the next `cal`, `load` or reset |
+| `limit` | out | digital | the selected pixel's code is at an end and its frame-7 decision pointed outward (cleared by a load) |
+| `load`, `sdi`, `sdo` | in, in, out | digital | serial code port (section Shutterless hold mode) |
 
 Inside the channel the controller drives `reset`, `strobe`, `code[5:0]` and `round`, and reads `dec` from the
 comparator. These nets are not pins of the IP.
@@ -47,8 +50,8 @@ comparator. These nets are not pins of the IP.
 ## Operation
 
 After `rst_n` is released, a rising edge of `cal` (seen two clocks later through a synchroniser) starts a
-calibration. The controller first holds the CTIA in reset for a settle interval of 32 clocks while the DAC's
-gate line settles, with `row_en` low. A pixel slot then takes 13 clocks, and a frame is 16 slots (2.08 ms).
+calibration. The controller first holds the CTIA in reset for a settle interval of 96 clocks (960 us) while the
+DAC's gate lines settle from power-up, with `row_en` low. A pixel slot then takes 13 clocks, and a frame is 16 slots (2.08 ms).
 
 | Slot phase | Clocks | What happens |
 |---|---|---|
@@ -57,8 +60,8 @@ gate line settles, with `row_en` low. A pixel slot then takes 13 clocks, and a f
 | compare | 1 | `strobe` fires the StrongARM latch, and the controller reads `dec` at the next edge |
 
 Frames 1 to 6 try one bit a frame, MSB first, with `round` adding half an LSB so that the search rounds to the
-nearest code. Frame 7 applies the final codes with `round` off. `done` rises at its end, which is 1491 clocks
-(14.91 ms) after the `cal` edge, and readout frames follow with the codes held. The DAC sources
+nearest code. Frame 7 applies the final codes with `round` off. `done` rises at its end, which is 1555 clocks
+(15.55 ms) after the `cal` edge, and readout frames follow with the codes held. The DAC sources
 (31.5 − code + ½·round) LSB into `in` and the CTIA inverts, so a pixel with a detector error of e nA settles
 near code 31.5 + e/LSB. A second `cal` during a search restarts it from the settle interval with the codes
 cleared, and `rst_n` returns every output to its idle value at once (`reset` high, code 32, the rest low).
