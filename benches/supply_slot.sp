@@ -62,10 +62,11 @@ xsteps strobe_d strobe_steps
 
 .control
 save i(vsupply) i(vcontroller) v(strobe) v(dec) v(reset) v(row0) v(row1) v(code5) v(row_en) v(out) v(vmid)
-* The step control of the channel benches, with the default trtol, because decisions in this bench are
-* hundreds of millivolts from the threshold. KLU, because the standard cells make the matrix some twenty
-* times larger than the channel's.
-option reltol=1e-3 rshunt=1e12 klu
+* The step control of the channel benches. trtol=1, because with the default a falling clock edge in slot 1
+* stopped on 'timestep too small' in a standard cell (CI run of 2026-12-21), while the same deck run to 195 us
+* instead of 200 us passed. KLU, because the standard cells make the matrix some twenty times larger than the
+* channel's.
+option reltol=1e-3 rshunt=1e12 trtol=1 klu
 tran 1u $&t_end 0 1u
 
 * one slot: 13 clocks, the slot's own strobe and its decision sampled at the next edge

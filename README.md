@@ -74,7 +74,8 @@ A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/ru
 (design review R3). On the extracted core with every device mismatched, sample 1 ends at 19.17 mV and sample 2
 at 14.15 mV, both with 16 pixels within 40 mV after 6 frames. The crossed corners (`make crossed-corners`,
 `doc/runs/crossed-corners.txt`) ran the OTA, comparator, DAC, DAC loop and decisions benches at seven more
-corners, and every row held.
+corners, and every row held. Both records were made with the DAC as it was before its reference drains were
+held at vmid, and neither has been repeated since.
 
 CPU time of one run, measured with the runs above on a loaded machine: `column` and `column_near` about 6 to
 10 CPU-minutes a corner, `late_cal` about 11, `decisions` 3.5 to 6.5 a corner, a `comparator` sample about 18 s,
@@ -165,38 +166,45 @@ listed in `signoff/pending`, which `signoff run` prints.
 | Bench | Deck | Figures |
 |---|---|---|
 | `column` | `benches/column.sp` | `residual_mv`, `frames`, `pixels_ok`: whole channel from power-up, 16 pixels, 8 frames |
-| `column_near` | `benches/column_near.sp` | the same with every detector error within 0.1 nA of a decision threshold (`benches/pixels_near.spice`) |
 | `late_cal` | `benches/late_cal.sp` | `residual_mv` with `cal` 50 ms after reset and pixel 0 at −3 nA |
-| `decisions` | `benches/decisions.sp` | `count`, `wrong`, `near`: 121 comparator decisions in the channel, out stepped by 0.1 mV across the threshold |
+| `decisions` | `benches/decisions.sp` | `count`, `wrong`, `near`: 101 comparator decisions in the channel, out stepped by 0.1 mV across the threshold |
+| `hold` | `benches/hold_calibrate.sp`, `benches/hold_read.sp`, `olari/hold.py` | `residual_mv`, `calibrated_ok`: calibration at 27 C with the fixed-bias array and the tracking reference, codes shifted out, loaded back at the corner's other temperature (both ends at tt), one readout frame |
 | `supply` | `benches/supply_slot.sp`, `olari/supply.py` | `current_ua`, `controller_ua`, `analog_ua` over two slots of frame 1, with the synthesised controller on the kit's standard cells |
 | `model` | `olari/model.py`, `benches/model_*.sp`, `model/column_model.sv` | `agreement_mv`: DAC, CTIA and comparator simulated for the model's parameters, then two pixels on the model and on transistors |
 | `logic` | `benches/logic/` | `failures` of the controller's testbench around the model, and `unknown_outputs` of its reset test, in Icarus |
 | `flow` | `flow/` | `violations`, `setup_slack_ns`, `hold_slack_ns` of the controller after the stock OpenROAD flow, timed by OpenSTA at the slow and fast corners with a 5 % derate |
 | `ota` | `benches/ota.sp` | `gain_db`, `pm_deg` with Cint in feedback and the comparator as load |
 | `comparator` | `benches/comparator.sp` | `offset_mv` by a binary search, one value a mismatch sample |
-| `dac` | `benches/dac.sp` | `min_step_lsb`, `span_na`, `lsb_na`, `dnl_lsb` from a 64-code sweep |
-| `dac_loop` | `benches/dac_loop.sp` | `peaking_db`, the reference loop's closed-loop peaking from iref to the gate line |
+| `dac` | `benches/dac.sp` | `min_step_lsb`, `span_na`, `lsb_na`, `dnl_lsb`, `midpoint_lsb` from a 64-code sweep |
+| `dac_loop`, `dac_loop_track` | `benches/dac_loop.sp`, `benches/dac_loop_track.sp` | `peaking_db`, the worse of the two reference loops' closed-loop peaking, with the bench's iref and with the tracking reference |
+| `dac_start` | `benches/dac_start.sp` | `start_error_na`: the trim of frame 1's first trial after power-up against its settled value |
+| `dac_drift` | `benches/dac_drift.sp`, `olari/drift.py` | `drift_na`: code sweeps with the tracking reference at 27 C and at the corner's temperature and supply ends |
+| `track`, `track_loop`, `track_start` | `benches/track.sp`, `olari/track.py`, `benches/track_loop.sp`, `benches/track_start.sp` | `error_pct`, `drift_pct`, `supply_ua` at 0, 27 and 70 C; `pm_deg` of its loop; `settle_us` from power-up |
 | `noise` | `benches/noise.sp` | `output_mv` at both end codes, an estimate from .noise |
 
 `signoff/ctia.toml` and `signoff/comparator.toml` are the configurations of the drawn cells (kind analog). They
 judge DRC in the kit's KLayout deck, LVS and extraction, and run the `ota` and `comparator` benches on the
 extracted cell, with the other blocks' schematics as loads. `signoff/column.toml` simulates the same extracted
-netlists through the cells' `layout` keys. Four faults are planted, each a patch that signoff applies to a copy:
+netlists through the cells' `layout` keys. Five faults are planted, each a patch that signoff applies to a copy:
 a wire of the CTIA's input quad drawn to the wrong net (caught by LVS in `signoff/ctia.toml`), a DAC bit drawn
 with 14 units instead of 16 (caught by `dac_monotonic`), the code bus reversed between the controller's nets and
-the DAC in `cells/column.spice` (caught by `model_agreement`), and the limit flag at code 0 taken from the
-wrong decision in `rtl/column_ctrl.sv` (caught by `logic_bench`).
+the DAC in `cells/column.spice` (caught by `model_agreement`), the limit flag at code 0 taken from the
+wrong decision in `rtl/column_ctrl.sv` (caught by `logic_bench`), and the DAC's NMOS sense pair taking its
+reference input from the bias net instead of vmid (caught by `trim_drift`).
 
 The channel benches share `benches/channel.spice`: the supply, vmid and both references ramp from zero
-(`benches/power_up.spice`), the controller runs in Icarus through ngspice's d_cosim
+(`benches/power_up.spice`, `benches/supply_ramp.spice`), the controller runs in Icarus through ngspice's d_cosim
 (`benches/controller_cosim.spice`), and its outputs reach the blocks through 5 kΩ with 2 ns edges. The supply bench
 instead runs the controller synthesised by `rtl/synth.tcl` on the kit's standard-cell SPICE, written by
-`olari/netlist.py`. A run from power-up through the settle interval would take an estimated 45 to 100 CPU-minutes
-on its 8,800 devices, so each of the two slots of frame 1 starts from the channel's operating point with the
+`olari/netlist.py`. A run from power-up through the settle interval would take well over an hour on its 10,400
+devices, so each of the two slots of frame 1 starts from the channel's operating point with the
 controller in the state that Icarus finds on its gate netlist, and the two slots run side by side
 (`doc/notes/supply-transistor-controller.md`). The bolometer array (`benches/array.spice`) follows R(T) = R(T0)(1 +
 α(T − T0)) with its own thermal node for each detector, and the static errors are `.param` lines in
-`benches/pixels.spice`. `benches/strobe_steps.spice` puts a breakpoint every 0.5 ns for 10 ns after each strobe
+`benches/pixels.spice`. With `fixed=1` it biases detector and reference from the fixed V_B of the shutterless mode.
+The hold bench (`benches/hold.spice`) uses that bias, the tracking reference with its blind bolometer string
+(`benches/track_blind.spice`) and the near-threshold set `benches/pixels_near.spice`, whose errors each lie within
+0.1 nA of a decision threshold of that channel at tt. `benches/strobe_steps.spice` puts a breakpoint every 0.5 ns for 10 ns after each strobe
 edge. The kit's MOS models reach ngspice through OSDI without per-iteration voltage limiting, and a longer step
 across the latch's decision could drive a Newton iterate to NaN (`doc/notes/column-slow-stall.md`).
 
@@ -214,6 +222,8 @@ presets) is tested by `pytest` on synthetic data with known answers and on trunc
 | `make column-mismatch` | two whole-channel mismatch samples at tt, recorded in `doc/runs/column-mismatch.txt` |
 | `make crossed-corners` | the block benches at the crossed corners of `corners/crossed.toml`, recorded in `doc/runs/crossed-corners.txt` |
 | `make datasheet` | the datasheet's plots in `doc/`, from runs of the `ota`, `dac` and `model` benches and of the model |
+| `make hold-sweep` | the model's hold runs over die temperature with and without the tracking reference, `doc/model-hold.png` and `doc/runs/hold-sweep.txt` |
+| `make hold-bench-iref` | the hold bench with the bench's fixed iref in place of the tracking reference, recorded in `doc/runs/hold-bench-iref.txt` |
 
 Python 3.11 with numpy, scipy, pytest and matplotlib is used (`requirements.txt`). `.ci/run` installs them and
 calls `make test`.

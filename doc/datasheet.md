@@ -76,48 +76,22 @@ flagged, and so is a −36 nA pixel, whose residual of 32.5 mV is still inside t
 
 Every figure is from `signoff run` of `signoff/column.toml` in `make test`, the run of continuous integration
 for this release, unless the table names another run. "Extracted" means the drawn `ctia` and `comparator`
-simulated from their extracted netlists, with the DAC as a schematic, as the specification sets. Corners are
+simulated from their extracted netlists, with the DAC and the tracking reference as schematics. Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives).
 
-| Row | Limit | tt | slow | fast | From | Run |
-|---|---|---|---|---|---|---|
-| function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | 16 | 16 | extracted | bench `column` |
-| residual (`column.residual_mv`) | ≤ 40 mV (stretch ≤ 20) | 14.04 | 12.85 | 16.37 | extracted | bench `column` |
-| convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted | bench `column` |
-| supply (`supply.current_ua`) | ≤ 6 uA (stretch ≤ 3), tt | 2.29 (controller 0.47) | – | – | extracted, controller on standard cells | bench `supply` |
-| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.91 | 70.17 | 69.03 | extracted | bench `ota` |
-| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.76 | 82.49 | 78.17 | extracted | bench `ota` |
-| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ | 5.44 (50 samples) | – | – | extracted | bench `comparator` |
-| dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | schematic | bench `dac` |
-| dac_span (`dac.span_na`) | ≥ 30 nA | 34.68 | 34.19 | 33.46 | schematic | bench `dac` |
-| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB | 0.444 (worst of 30 samples) | – | – | schematic | bench `dac` |
-| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.446 | – | – | extracted, estimate from .noise | bench `noise` |
-| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.03 | 0.03 | 0.12 | model against extracted | bench `model` |
-| logic_bench (`logic.failures`) | 0 | 0 | – | – | RTL with the model | bench `logic` |
-| logic_reset (`logic.unknown_outputs`) | 0 | 0 | – | – | RTL | bench `logic` |
-| flow_violations (`flow.violations`) | 0 | 0 | – | – | routed controller | bench `flow` |
-| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 7997.57 (worst of slow and fast) | – | – | routed controller | bench `flow` |
-| flow_hold_slack (`flow.hold_slack_ns`) | ≥ 0 ns | 0.106 (worst of slow and fast) | – | – | routed controller | bench `flow` |
-
-The project adds rows of its own, also judged in every run.
-
-| Row | Limit | tt | slow | fast | From |
-|---|---|---|---|---|---|
-| near_function: 16 pixels each within 0.1 nA of a threshold | 16 pixels, tt | 16 (worst 15.54 mV) | – | – | extracted |
-| late_cal_residual: `cal` 50 ms after reset, pixel 0 at −3 nA | ≤ 40 mV, tt | 15.72 | – | – | extracted |
-| decisions_count, _wrong, _near: comparator in the channel | ≥ 100, 0, ≥ 1 | 121, 0, 2 | 121, 0, 2 | 121, 0, 2 | extracted |
-| dac_lsb | 0.97 to 1.22 nA | 1.131 | 1.092 | 1.175 | schematic |
-| dac_loop_peaking: DAC reference loop | ≤ 2.3 dB | 1.14 | 1.46 | 1.79 | schematic |
+PERFTABLE
 
 ## Supply current
 
-The channel draws 2.29 uA from a 1.2 V supply at the typical corner, 2.7 uW, averaged over the first two slots
-of frame 1 with the controller synthesised onto the kit's standard cells and simulated as transistors beside the
-analog blocks. The controller's share is 0.47 uA, and the analog blocks draw 1.81 uA (OTA branches and bias legs,
-DAC reference leg and fixed source, comparator and drivers). Bench bolometer and reference currents are not
-included. Each slot starts from the channel's operating point with the controller in the state that Icarus
-finds on its gate netlist at that point of the schedule (`doc/notes/supply-transistor-controller.md`), because a
-run of its 8,800 devices from power-up would take an estimated 45 to 100 CPU-minutes.
+The channel draws SUPPLYUA uA from a 1.2 V supply at the typical corner, averaged over the first two slots of
+frame 1 with the controller synthesised onto the kit's standard cells and simulated as transistors beside the
+analog blocks. The controller's share is CONTROLLERUA uA, and the analog blocks draw ANALOGUA uA (OTA branches
+and bias legs, the DAC's references, sense pairs and fixed source, comparator and drivers). Bench bolometer and
+reference currents are not included, and neither is the tracking reference, which draws 0.18 uA besides its
+blind string's current in the shutterless mode. Each slot starts from the channel's operating point with the
+controller in the state that Icarus finds on its gate netlist at that point of the schedule
+(`doc/notes/supply-transistor-controller.md`), because a run of its 10,400 devices from power-up would take
+over an hour.
 
 ## Calibration over substrate temperature and detector errors
 
@@ -127,52 +101,136 @@ which runs under the controller RTL in Icarus. At each corner the `model` bench 
 output at zero net input) and the comparator (input offset by a binary search), writes these as the model's
 parameters, and checks the model against two pixels of the whole channel on transistors at errors half an LSB
 from every decision threshold. Model and transistors find the same codes, and their residuals agree to
-0.03, 0.03 and 0.12 mV at tt, slow and fast.
+AGREEMENT mV at tt, slow and fast. The parameters below are from the run of `make datasheet`.
 
 | Corner | LSB (nA) | Gain (mV/nA) | Output at zero input (mV) | Comparator offset (mV) |
 |---|---|---|---|---|
-| tt | 1.131 | 24.77 | −0.11 | 0.26 |
-| slow | 1.092 | 22.55 | −0.07 | 0.24 |
-| fast | 1.175 | 27.49 | −0.38 | 0.26 |
+| tt | 1.081 | 24.79 | −0.05 | 0.27 |
+| slow | 1.080 | 22.69 | −0.22 | 0.27 |
+| fast | 1.080 | 27.51 | −0.38 | 0.27 |
 
 ![Calibrated residual of the 16 pixels over substrate temperature, from the model](model-substrate.png)
 
 `doc/model-substrate.png` calibrates the 16 pixels of the channel bench (errors from −30.25 to +29.75 nA, with
 self-heating) for a substrate from 0 to 70 C in 5 C steps. The bench holds the reference current at 1 uA at any
 substrate temperature, so the error hardly moves with it, and every residual stays within ±20 mV at every corner
-(worst 14.2, 12.9 and 19.2 mV in the run of `make datasheet`). A pixel whose error sits close to a decision
-threshold can land one code apart as the substrate moves, and its line then steps by about one LSB (one pixel at
-slow near 0 C and one at fast near 15 C).
+(worst 13.45, 11.33 and 14.73 mV in the run of `make datasheet`). A pixel whose error sits close to a decision
+threshold can land one code apart as the substrate moves, and its line then steps by about one LSB.
 
 ![Residual histogram over random detector errors, from the model](model-histogram.png)
 
 `doc/model-histogram.png` calibrates 100 seeded sets of 16 random errors within ±30 nA at each corner's
-temperature. The worst residuals in the run of `make datasheet` are 15.5, 13.2 and 19.1 mV at tt, slow and fast,
-all within the stretch goal of ±20 mV. A mismatch sample of the whole channel on transistors (`make column-mismatch`) ended at 19.17 and
-14.15 mV.
+temperature. The worst residuals in the run of `make datasheet` are 13.41, 12.40 and 15.09 mV at tt, slow and
+fast, all within the stretch goal of ±20 mV. Two mismatch samples of the whole channel on transistors
+(`make column-mismatch`) ended at 19.17 and 14.15 mV. They were run with the DAC as it was before its reference
+drains were held at vmid and have not been repeated since.
+
+## Shutterless hold mode
+
+A camera without a shutter cannot calibrate in the field, because the scene is not uniform. In the shutterless
+mode the codes are found once at 27 C behind a uniform source, read out through the code port and stored outside
+the chip, and loaded back at every power-up. The array is then biased from a fixed V_B = I_B·R_ref(T0) = 0.2 V,
+so each detector error scales with R(T0)/R(T) as the die and the array's substrate warm, 9.4 % at 70 C and −5.1 %
+at 0 C. The DAC's reference comes from the tracking reference `track`, which holds a blind bolometer string
+(thermally shorted to the die) at V_B and copies its current, V_B/R_blind(T), into `iref`. The trims then scale
+with the errors, so a code found at 27 C trims the same fraction at any temperature.
+
+### Code port
+
+| Pin | Dir | Level | Description |
+|---|---|---|---|
+| `load` | in | digital | while high outside a calibration, each rising `clk` edge shifts the code store one bit towards `sdo` and takes `sdi` in |
+| `sdi` | in | digital | serial code in |
+| `sdo` | out | digital | serial code out, the bit that the next shift edge moves out |
+
+In idle and in the readout frames after `done`, `load` turns the 16 × 6-bit code store into one 96-bit shift
+register. `sdo` shows pixel 0's bit 5 first, down to pixel 15's bit 0, and `sdi` enters at pixel 15's bit 0.
+`sdo` is the store's end bit itself, so it shows pixel 0's MSB before the first shift edge. A reader changes
+`load` and `sdi` and samples `sdo` on the falling clock edge, since neither input is synchronised. One pass of
+96 clocks (0.96 ms) reads the stored codes out while it writes new ones, and a stream shifted back in the same
+order restores the same codes.
+
+While `load` is high the CTIA is held in reset with `row_en`, `strobe` and `done` low, and `code` follows
+pixel 0's code. At the first clock edge with `load` low, readout frames start at pixel 0 with the loaded codes,
+`round` off and `done` high. There is no settle interval after a load, so the first load after power-up should
+take its full 96 clocks, which is longer than the DAC needs to settle (about 1 ms at the slow corner). A `cal`
+during a load starts a calibration, a `load` during a calibration is ignored until `done`, and `rst_n` clears
+the store.
+
+A load clears every limit flag, because no frame-7 decision has been taken on the codes that came in. `limit`
+therefore stays low in the readout frames after a load until the next calibration.
+
+### Tracking reference
+
+| Pin | Dir | Level | Description |
+|---|---|---|---|
+| `vbias` | in | 0.2 V | V_B, from the same source as the array's bias |
+| `blind` | analog | at vbias | to the blind bolometer string, 5.68 MΩ·(1 + α(T − T0)) to ground, 35.2 nA at 27 C |
+| `iref` | out | at vmid | the copy of the blind current, into the DAC's `iref` |
+| `ibias` | in | the channel's bias line | bias, mirrored from the CTIA's bias diode with no DC current drawn |
+
+A folded-cascode amplifier with a PMOS input pair holds `blind` at `vbias` through a cascoded PMOS source, and a
+matched copy with the same cascode gate sources the same current into `iref`. The cascodes keep both sources'
+drains at the same voltage, so the copy does not follow the DAC's iref node. The block draws 0.18 uA from vdd at
+tt besides the blind string's current.
+
+### Hold figures
+
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+HOLDROWS
+
+The hold bench calibrates the 16 pixels of `benches/pixels_near.spice`, each within 0.1 nA of a decision
+threshold so that each starts about half an LSB from its code, at 27 C with the corner's process and supply. It
+shifts the codes out through `sdo`, then loads them back through `sdi` in a second run at the corner's other
+temperature (0 C at slow, 70 C at fast, both at tt) and reads one frame. The residual is the worst |out − vmid| of
+that frame. The trim drift row compares the DAC's trims with the tracking reference, scaled back by
+R_blind(T)/R_blind(T0), between 27 C and the corner's temperature and supply ends.
+
+![Held codes over die temperature, with and without the tracking reference, from the model](model-hold.png)
+
+`doc/model-hold.png` shows the hold mode on the model. The codes are found at 27 C with the array under the fixed
+bias and loaded back through the code port, and one readout frame is read at each die temperature from 0 to 70 C,
+with block parameters from runs at 0, 27 and 70 C. Each curve is the worst pixel of the near-threshold set and of
+100 seeded random sets within ±30 nA. With the bench's fixed iref the trims stay put while every error scales by
+R(T0)/R(T), so the worst residual leaves the ±40 mV window below 4 to 11 C and above 42 to 47 C, and reaches
+93 mV at fast and 70 C. With the tracking reference the worst residual stays between 11 and 18 mV at every corner
+and temperature (17.6 mV at fast and 70 C, run of `make hold-sweep`, `doc/runs/hold-sweep.txt`). At tt the
+transistor hold bench and the model agree to within 0.03 mV (12.67 and 14.70 mV at 0 and 70 C).
 
 ## Loop gain and DAC
 
 ![CTIA loop gain and phase in integration](ota-loop.png)
 
 `doc/ota-loop.png` is the CTIA loop in integration, with Cint in feedback and the comparator as load, on the
-extracted core. The loop crosses 0 dB between 1.0 and 1.3 MHz with 78 to 82 degrees of margin.
+extracted core. The loop crosses 0 dB near 1.2 MHz with OTAPM degrees of margin.
 
 ![DAC transfer and DNL](dac-transfer.png)
 
 `doc/dac-transfer.png` is the DAC's current into `in` against code with `round` off, and the DNL of each step,
-without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (0.444 LSB).
+without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (DNLWORST LSB).
+
+The DAC's NMOS reference (32 units) and the PMOS reference of its fixed source (32 units, fed by a 32-unit NMOS
+leg) each have their drain held at vmid, where the outputs' drains sit, by a differential pair that steers its
+33 nA tail into a 16-unit diode on the gate line. The long units' current follows Vds by 13 to 15 %/V, and the
+gate lines' gate current comes from the pairs, never from the reference current, so the LSB stays at iref/32 and
+the mid-point near zero over temperature and supply (`doc/notes/dac-drift.md`). The two loops are compensated
+for under 2 dB of closed-loop peaking with either the bench's iref or the tracking reference as the source. They
+need about 1 ms to settle after power-up at the slow corner, which sets the settle interval of 96 clocks
+(`doc/notes/dac-settle-interval.md`).
 
 ## Controller
 
 `rtl/column_ctrl.sv` is synthesisable SystemVerilog. Its testbench (`benches/logic/column_ctrl_tb.sv`) runs the
-controller around the model through 26 calibrations and checks every output at every clock against a
+controller around the model through 34 calibrations and checks every output at every clock against a
 reference, the final codes against an ideal search, the limit flags, a second `cal` during a search and `rst_n`
-within a frame. The reset test holds 72 copies in reset from unknown and known inputs and finds no unknown
+within a frame. For the code port it writes and reads back four patterns (all zeros, all ones, alternating and a
+walking one) bit for bit, shifts calibrated codes out and back in, and runs `load`, `cal` and `rst_n` across
+each other. The reset test holds 72 copies in reset from unknown and known inputs and finds no unknown
 output afterwards. The stock OpenROAD flow (`flow/`) places and routes the controller on sg13g2 standard cells
-(891 cells with fill and taps, about 15,600 um² at 36 % utilisation) with no routing, antenna or electrical
-violation. OpenSTA on the routed netlist with its extracted parasitics and a 5 % derate gives a worst setup
-slack of 7997.6 ns (slow) and a worst hold slack of 0.106 ns (fast).
+with no routing, antenna or electrical violation. OpenSTA on the routed netlist with its extracted parasitics and
+a 5 % derate gives a worst setup slack of SETUP ns (slow, on `load`, which is timed from the falling clock edge)
+and a worst hold slack of HOLD ns (fast).
 
 ## Layout
 
@@ -182,14 +240,16 @@ slack of 7997.6 ns (slow) and a worst hold slack of 0.106 ns (fast).
 | `comparator` | 22.2 × 22.5 um | 500 um² | ![comparator](comparator-layout.png) |
 
 Both cells pass the kit's DRC and match their schematics in LVS (`signoff/ctia.toml`, `signoff/comparator.toml`).
-The DAC and the channel's wiring stay schematics with estimated wire loads.
+The DAC, the tracking reference and the channel's wiring stay schematics with estimated wire loads.
 
 ## Plots
 
 `make datasheet` regenerates every plot from runs made in the same call: `signoff sim signoff/column.toml ota dac
 model --corner tt,slow,fast --samples 0 --out build/signoff/datasheet`, then `python3 -m olari.model run` on the
 parameter file that the model bench wrote at each corner, then `olari.plots` and `layout/png.py`. Each plot's
-title names the command that made it.
+title names the command that made it. `make hold-sweep` makes `doc/model-hold.png` and its record
+`doc/runs/hold-sweep.txt` from the model bench at 0, 27 and 70 C for each process corner, with the tracking
+reference's DAC levels too, and from the model's hold runs.
 
 | Plot | Shows | From |
 |---|---|---|
@@ -197,4 +257,5 @@ title names the command that made it.
 | `doc/dac-transfer.png` | DAC current into `in` against code with `round` off, and the DNL of each step, without mismatch | bench `dac` (`dac_sweep.txt`), schematic |
 | `doc/model-substrate.png` | calibrated residual of the 16 pixels of `benches/pixels.spice` from 0 to 70 C in 5 C steps, a panel a corner | model, `--errors benches/pixels.spice --tsub 0 5 ... 70` |
 | `doc/model-histogram.png` | calibrated residual of 100 seeded sets of 16 random errors within ±30 nA | model, `--random 100 --seed 1` |
+| `doc/model-hold.png` | worst residual with the codes of 27 C loaded back, die from 0 to 70 C, with and without the tracking reference | `make hold-sweep`: the model bench at 0, 27 and 70 C, then `python3 -m olari.model hold` |
 | `doc/ctia-layout.png`, `doc/comparator-layout.png` | the drawn core | `klayout -zz -r layout/png.py` on the GDS of `make layout` |
