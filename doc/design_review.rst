@@ -188,8 +188,9 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - moderate
      - The calibration stops once the codes are out, the two reads at tt run side by side from one code file,
        and the DAC's units stay merged in groups.
-     - The ``hold`` bench. Its calibration (16.6 ms) and reads (3.1 ms each) took about 13 and 2 CPU-minutes a
-       corner on a loaded machine, over the 12 CPU-minutes aimed at.
+     - The ``hold`` bench. Its calibration (16.6 ms) and reads (3.1 ms each) took about 12 and 2 minutes of wall
+       time a corner in the run of ``.ci/run`` on 8 cores, a little over the 12 CPU-minutes aimed at, because the
+       settle interval grew to 96 clocks (R2).
 
 Cases found sound in the review: the SAR polarity and half-LSB rounding, the slot timing and the sampling of
 ``dec``, OTA headroom at the slow corner, the reset switch at half-supply gate drive, DAC compliance, StrongARM

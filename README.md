@@ -38,37 +38,52 @@ way. Each pixel then stays within ±40 mV of mid-scale from 0 to 70 C and from 1
 
 ## Results
 
-Figures of 2026-12-20 and 2026-12-21, each from `signoff sim` of the bench named with the sources of this commit,
-and judged again by `signoff run` in `make test`, whose reports (`build/signoff/NAME/report.json`) are the record.
-The run of `.ci/run` on a fresh clone of this commit gave the same figures, with SIGNOFF PASS on all three
-configurations. The drawn
-core (`ctia`, `comparator`) is simulated from its extracted netlist in every bench that holds it, and the DAC
-stays a schematic, as the specification sets.
+Figures of 2026-12-21 from `signoff run` in `make test` (the run of `.ci/run` on a fresh clone, whose reports
+`build/signoff/NAME/report.json` are the record), on the sources of this commit. The drawn core (`ctia`,
+`comparator`) is simulated from its extracted netlist in every bench that holds it, and the DAC and the tracking
+reference stay schematics.
 
 | Row | Limit | tt | slow | fast | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | 16 | 16 | extracted core, DAC schematic | bench `column` |
-| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 14.04 | 12.85 | 16.37 | extracted core, DAC schematic | bench `column` |
+| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.21 | 11.45 | 14.65 | extracted core, DAC schematic | bench `column` |
 | convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
-| near_function (own row, `column_near.pixels_ok`) | 16 pixels, tt | 16, worst 15.54 mV | – | – | extracted core, DAC schematic | bench `column_near` |
-| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 15.72 | – | – | extracted core, DAC schematic | bench `late_cal` |
-| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.29, of which the controller 0.47 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
-| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.91 | 70.17 | 69.03 | extracted core | bench `ota` in `column` and in `ctia` (69.90, 70.17, 69.00) |
-| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.76 | 82.49 | 78.17 | extracted core | bench `ota` in `column` and in `ctia` (79.56, 82.13, 77.98) |
+| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 14.34 | – | – | extracted core, DAC schematic | bench `late_cal` |
+| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | –, of which the controller CONTROLLER | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
+| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.92 | 70.18 | 69.07 | extracted core | bench `ota` |
+| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 80.01 | 82.74 | 78.44 | extracted core | bench `ota` |
 | comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
-| decisions_count, _wrong, _near (own rows) | ≥ 100, 0, ≥ 1 | 121, 0, 2 | 121, 0, 2 | 121, 0, 2 | extracted core, DAC schematic | bench `decisions` |
+| decisions_count, _wrong, _near (own rows) | ≥ 100, 0, ≥ 1 | 101, 0, 2 | 101, 0, 2 | 101, 0, 2 | extracted core, DAC schematic | bench `decisions` |
 | dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | schematic | bench `dac` |
-| dac_span (`dac.span_na`) | ≥ 30 nA | 34.68 | 34.19 | 33.46 | schematic | bench `dac` |
-| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.131 | 1.092 | 1.175 | schematic | bench `dac` |
-| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.444 (sample 21) | – | – | schematic | bench `dac`, 30 mismatch samples |
-| dac_loop_peaking (own row) | ≤ 2.3 dB | 1.14 | 1.46 | 1.79 | schematic | bench `dac_loop` |
-| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.446 | – | – | extracted core, DAC schematic | bench `noise` |
-| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.03 | 0.03 | 0.12 | model against extracted core, DAC schematic | bench `model` |
+| dac_span (`dac.span_na`) | ≥ 30 nA | 33.98 | 34.02 | 33.94 | schematic | bench `dac` |
+| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.081 | 1.080 | 1.080 | schematic | bench `dac` |
+| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.351 (sample 13) | – | – | schematic | bench `dac`, 30 mismatch samples |
+| dac_midpoint (own row, H4) | ±1 LSB | -0.068 | -0.001 | -0.085 | schematic | bench `dac` |
+| dac_loop_peaking (own row) | ≤ 2.3 dB | 1.18 | 1.69 | 1.89 | schematic | bench `dac_loop` |
+| dac_loop_track_peaking (own row) | ≤ 2.3 dB | 1.10 | 1.24 | 1.50 | schematic | bench `dac_loop_track` |
+| dac_start (own row, R2) | ≤ 0.1 nA | 0.004 | 0.068 | 0.000 | schematic | bench `dac_start` |
+| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.488 | – | – | extracted core, DAC schematic | bench `noise` |
+| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.06 | 0.26 | 0.09 | model against extracted core, DAC schematic | bench `model` |
 | logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
 | logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
 | flow_violations (`flow.violations`) | 0 | 0 | – | – | routed controller | bench `flow` |
-| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 7997.57 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
+| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 2997.58 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
 | flow_hold_slack (`flow.hold_slack_ns`) | ≥ 0 ns | 0.106 (fast) | – | – | routed controller, 5 % derate | bench `flow` |
+
+Rows of the shutterless hold mode, all the project's own. The same hold with the bench's fixed iref in place of
+the tracking reference ends at 64.9, 38.4 and 73.4 mV at tt, slow and fast (`make hold-bench-iref`,
+`doc/runs/hold-bench-iref.txt`), which is what the tracking reference buys.
+
+| Row | Limit | tt | slow | fast | From | Run |
+|---|---|---|---|---|---|---|
+| hold_residual (`hold.residual_mv`) | ≤ 40 mV | 15.93 (0 and 70 C) | 11.93 (0 C) | 17.40 (70 C) | extracted core, DAC and `track` schematics | bench `hold` |
+| near_function (`hold.calibrated_ok`) | 16 pixels, tt | 16 | – | – | extracted core, DAC and `track` schematics | bench `hold`, calibration at 27 C |
+| trim_drift (`dac_drift.drift_na`) | ≤ 0.3 nA | 0.074 | 0.091 | 0.080 | schematic | bench `dac_drift` |
+| track_error (`track.error_pct`) | ≤ 2 % | 0.053 | 0.029 | 0.111 | schematic | bench `track` |
+| track_drift (`track.drift_pct`) | ≤ 0.1 % | 0.033 | 0.025 | 0.050 | schematic | bench `track` |
+| track_supply (`track.supply_ua`) | ≤ 0.2 uA, tt | 0.176 | – | – | schematic | bench `track` |
+| track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.5 | 72.9 | 65.6 | schematic | bench `track_loop` |
+| track_start_up (`track_start.settle_us`) | ≤ 150 us | 93.9 | 106.2 | 102.6 | schematic | bench `track_start` |
 
 A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/runs/column-mismatch.txt`
 (design review R3). On the extracted core with every device mismatched, sample 1 ends at 19.17 mV and sample 2
@@ -77,11 +92,12 @@ at 14.15 mV, both with 16 pixels within 40 mV after 6 frames. The crossed corner
 corners, and every row held. Both records were made with the DAC as it was before its reference drains were
 held at vmid, and neither has been repeated since.
 
-CPU time of one run, measured with the runs above on a loaded machine: `column` and `column_near` about 6 to
-10 CPU-minutes a corner, `late_cal` about 11, `decisions` 3.5 to 6.5 a corner, a `comparator` sample about 18 s,
-a `dac` sample about 8 s, `model` about 2 a corner, `supply` about 20 for each of its two slots, which run
-side by side, the OpenROAD flow about 7 (5 min of wall time on two threads), and `ota`, `dac_loop`, `noise` and
-`logic` under a minute each.
+Wall time in the run of `.ci/run` on 8 cores, each bench at one corner unless said: `column` about 18 minutes
+(three corners side by side), `late_cal` 14.5, `hold` 14 (calibration 12, the reads 2 side by side), `supply` 24
+for each of its two slots side by side, `decisions` about 6 a corner, `model` about 3 a corner, a `comparator`
+sample about 11 s, a `dac` sample about 8 s, the OpenROAD flow about 8 on two threads, and `ota`, `dac_loop`,
+`dac_loop_track`, `dac_start`, `dac_drift`, `track`, `track_loop`, `track_start`, `noise` and `logic` a minute
+or less each (doc/notes/ci-time.md).
 
 ## Layout
 

@@ -79,7 +79,32 @@ for this release, unless the table names another run. "Extracted" means the draw
 simulated from their extracted netlists, with the DAC and the tracking reference as schematics. Corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives).
 
-PERFTABLE
+| Row | Limit | tt | slow | fast | From | Run |
+|---|---|---|---|---|---|---|
+| function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | 16 | 16 | extracted core, DAC schematic | bench `column` |
+| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.21 | 11.45 | 14.65 | extracted core, DAC schematic | bench `column` |
+| convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
+| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 14.34 | – | – | extracted core, DAC schematic | bench `late_cal` |
+| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | –, of which the controller CONTROLLER | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
+| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.92 | 70.18 | 69.07 | extracted core | bench `ota` |
+| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 80.01 | 82.74 | 78.44 | extracted core | bench `ota` |
+| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
+| decisions_count, _wrong, _near (own rows) | ≥ 100, 0, ≥ 1 | 101, 0, 2 | 101, 0, 2 | 101, 0, 2 | extracted core, DAC schematic | bench `decisions` |
+| dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | schematic | bench `dac` |
+| dac_span (`dac.span_na`) | ≥ 30 nA | 33.98 | 34.02 | 33.94 | schematic | bench `dac` |
+| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.081 | 1.080 | 1.080 | schematic | bench `dac` |
+| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.351 (sample 13) | – | – | schematic | bench `dac`, 30 mismatch samples |
+| dac_midpoint (own row, H4) | ±1 LSB | -0.068 | -0.001 | -0.085 | schematic | bench `dac` |
+| dac_loop_peaking (own row) | ≤ 2.3 dB | 1.18 | 1.69 | 1.89 | schematic | bench `dac_loop` |
+| dac_loop_track_peaking (own row) | ≤ 2.3 dB | 1.10 | 1.24 | 1.50 | schematic | bench `dac_loop_track` |
+| dac_start (own row, R2) | ≤ 0.1 nA | 0.004 | 0.068 | 0.000 | schematic | bench `dac_start` |
+| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.488 | – | – | extracted core, DAC schematic | bench `noise` |
+| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.06 | 0.26 | 0.09 | model against extracted core, DAC schematic | bench `model` |
+| logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
+| logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
+| flow_violations (`flow.violations`) | 0 | 0 | – | – | routed controller | bench `flow` |
+| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 2997.58 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
+| flow_hold_slack (`flow.hold_slack_ns`) | ≥ 0 ns | 0.106 (fast) | – | – | routed controller, 5 % derate | bench `flow` |
 
 ## Supply current
 
@@ -101,7 +126,7 @@ which runs under the controller RTL in Icarus. At each corner the `model` bench 
 output at zero net input) and the comparator (input offset by a binary search), writes these as the model's
 parameters, and checks the model against two pixels of the whole channel on transistors at errors half an LSB
 from every decision threshold. Model and transistors find the same codes, and their residuals agree to
-AGREEMENT mV at tt, slow and fast. The parameters below are from the run of `make datasheet`.
+0.06, 0.26 and 0.09 mV at tt, slow and fast. The parameters below are from the run of `make datasheet`.
 
 | Corner | LSB (nA) | Gain (mV/nA) | Output at zero input (mV) | Comparator offset (mV) |
 |---|---|---|---|---|
@@ -178,7 +203,14 @@ tt besides the blind string's current.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-HOLDROWS
+| hold_residual (`hold.residual_mv`) | ≤ 40 mV | 15.93 (0 and 70 C) | 11.93 (0 C) | 17.40 (70 C) | extracted core, DAC and `track` schematics |
+| near_function (`hold.calibrated_ok`) | 16 pixels, tt | 16 | – | – | extracted core, DAC and `track` schematics |
+| trim_drift (`dac_drift.drift_na`) | ≤ 0.3 nA | 0.074 | 0.091 | 0.080 | schematic |
+| track_error (`track.error_pct`) | ≤ 2 % | 0.053 | 0.029 | 0.111 | schematic |
+| track_drift (`track.drift_pct`) | ≤ 0.1 % | 0.033 | 0.025 | 0.050 | schematic |
+| track_supply (`track.supply_ua`) | ≤ 0.2 uA, tt | 0.176 | – | – | schematic |
+| track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.5 | 72.9 | 65.6 | schematic |
+| track_start_up (`track_start.settle_us`) | ≤ 150 us | 93.9 | 106.2 | 102.6 | schematic |
 
 The hold bench calibrates the 16 pixels of `benches/pixels_near.spice`, each within 0.1 nA of a decision
 threshold so that each starts about half an LSB from its code, at 27 C with the corner's process and supply. It
@@ -186,6 +218,10 @@ shifts the codes out through `sdo`, then loads them back through `sdi` in a seco
 temperature (0 C at slow, 70 C at fast, both at tt) and reads one frame. The residual is the worst |out − vmid| of
 that frame. The trim drift row compares the DAC's trims with the tracking reference, scaled back by
 R_blind(T)/R_blind(T0), between 27 C and the corner's temperature and supply ends.
+
+The same hold bench with the bench's fixed iref in place of the tracking reference (`make hold-bench-iref`,
+`doc/runs/hold-bench-iref.txt`) ends at 64.9 mV at tt (70 C; 39.4 mV at 0 C), 38.4 mV at slow (0 C) and 73.4 mV at
+fast (70 C), against 15.9, 11.9 and 17.4 mV with the tracking reference.
 
 ![Held codes over die temperature, with and without the tracking reference, from the model](model-hold.png)
 
@@ -203,12 +239,12 @@ transistor hold bench and the model agree to within 0.03 mV (12.67 and 14.70 mV 
 ![CTIA loop gain and phase in integration](ota-loop.png)
 
 `doc/ota-loop.png` is the CTIA loop in integration, with Cint in feedback and the comparator as load, on the
-extracted core. The loop crosses 0 dB near 1.2 MHz with OTAPM degrees of margin.
+extracted core. The loop crosses 0 dB near 1.2 MHz with 78 to 83 degrees of margin.
 
 ![DAC transfer and DNL](dac-transfer.png)
 
 `doc/dac-transfer.png` is the DAC's current into `in` against code with `round` off, and the DNL of each step,
-without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (DNLWORST LSB).
+without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (0.351 LSB, sample 13).
 
 The DAC's NMOS reference (32 units) and the PMOS reference of its fixed source (32 units, fed by a 32-unit NMOS
 leg) each have their drain held at vmid, where the outputs' drains sit, by a differential pair that steers its
@@ -229,8 +265,8 @@ walking one) bit for bit, shifts calibrated codes out and back in, and runs `loa
 each other. The reset test holds 72 copies in reset from unknown and known inputs and finds no unknown
 output afterwards. The stock OpenROAD flow (`flow/`) places and routes the controller on sg13g2 standard cells
 with no routing, antenna or electrical violation. OpenSTA on the routed netlist with its extracted parasitics and
-a 5 % derate gives a worst setup slack of SETUP ns (slow, on `load`, which is timed from the falling clock edge)
-and a worst hold slack of HOLD ns (fast).
+a 5 % derate gives a worst setup slack of 2997.6 ns (slow, on `load`, which is timed from the falling clock edge)
+and a worst hold slack of 0.106 ns (fast).
 
 ## Layout
 
