@@ -62,11 +62,12 @@ xsteps strobe_d strobe_steps
 
 .control
 save i(vsupply) i(vcontroller) v(strobe) v(dec) v(reset) v(row0) v(row1) v(code5) v(row_en) v(out) v(vmid)
-* The step control of the channel benches. trtol=1, because with the default a falling clock edge in slot 1
-* stopped on 'timestep too small' in a standard cell (CI run of 2026-12-21), while the same deck run to 195 us
-* instead of 200 us passed. KLU, because the standard cells make the matrix some twenty times larger than the
-* channel's.
-option reltol=1e-3 rshunt=1e12 trtol=1 klu
+* The channel benches' step control, with the trapezoidal rule in place of the header's gear: under gear, slot 1
+* stopped on 'timestep too small' at a falling clock edge (singular matrix at a flop's inner gate node), with
+* trtol at its default and at 1, in two CI runs and a scratch run of 2026-12-21; under trap both slots ran
+* through in 16 min and gave slot 0's current within 0.02 % of gear's (doc/notes/supply-slot-stall.md). KLU,
+* because the standard cells make the matrix some twenty times larger than the channel's.
+option reltol=1e-3 rshunt=1e12 method=trap klu
 tran 1u $&t_end 0 1u
 
 * one slot: 13 clocks, the slot's own strobe and its decision sampled at the next edge

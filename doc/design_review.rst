@@ -76,8 +76,8 @@ the test or run that covers it now. "Pending" means that the covering part is no
      - The supply bench runs the controller synthesised onto the kit's standard cells (``rtl/synth.tcl``) as
        transistors beside the analog blocks, for the first two slots of frame 1, each starting from the state
        that Icarus finds on the gate netlist.
-     - Rows ``supply`` and ``supply_stretch`` (``supply`` bench, tt): 2.29 uA, of which the controller draws
-       0.47 uA (``signoff run`` in ``make test``, tt). ``doc/notes/supply-transistor-controller.md``.
+     - Rows ``supply`` and ``supply_stretch`` (``supply`` bench, tt): 2.388 uA, of which the controller draws
+       0.487 uA (``signoff run`` in ``make test``, tt). ``doc/notes/supply-transistor-controller.md``.
    * - R8
      - Static errors of ±29.5 nA plus +0.25 nA of self-heating never apply -30 nA.
      - moderate

@@ -85,7 +85,7 @@ tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32
 | residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.21 | 11.45 | 14.65 | extracted core, DAC schematic | bench `column` |
 | convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
 | late_cal_residual (own row, S1) | ≤ 40 mV, tt | 14.34 | – | – | extracted core, DAC schematic | bench `late_cal` |
-| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | –, of which the controller CONTROLLER | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
+| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.388, of which the controller 0.487 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
 | ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.92 | 70.18 | 69.07 | extracted core | bench `ota` |
 | ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 80.01 | 82.74 | 78.44 | extracted core | bench `ota` |
 | comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
@@ -108,9 +108,9 @@ tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32
 
 ## Supply current
 
-The channel draws SUPPLYUA uA from a 1.2 V supply at the typical corner, averaged over the first two slots of
+The channel draws 2.39 uA from a 1.2 V supply at the typical corner, averaged over the first two slots of
 frame 1 with the controller synthesised onto the kit's standard cells and simulated as transistors beside the
-analog blocks. The controller's share is CONTROLLERUA uA, and the analog blocks draw ANALOGUA uA (OTA branches
+analog blocks. The controller's share is 0.49 uA, and the analog blocks draw 1.90 uA (OTA branches
 and bias legs, the DAC's references, sense pairs and fixed source, comparator and drivers). Bench bolometer and
 reference currents are not included, and neither is the tracking reference, which draws 0.18 uA besides its
 blind string's current in the shutterless mode. Each slot starts from the channel's operating point with the

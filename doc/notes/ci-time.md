@@ -20,3 +20,8 @@ What we changed, each giving the same figure for less:
 | decisions bench from an operating point and over 101 strobes instead of 121 after the settle interval | 22 to 17 CPU-minutes for the three corners |
 | the near-threshold set calibrated in the hold bench's run at 27 C instead of a column run of its own | about 10 CPU-minutes |
 | the project's rows on the long benches first in `signoff/column.toml`, the supply slots at a higher priority, the column configuration on every core | scheduling |
+| supply slots under the trapezoidal rule instead of gear (doc/notes/supply-slot-stall.md, made for a stall, not for time) | slot 0 from 18.4 to 15.9 min in a scratch batch |
+
+The run after these changes (30.4 minutes) failed only on a stall of supply slot 1; the run of the next commit
+took 26.5 minutes and failed in the column configuration. The wall time of the run of this commit is in the
+README.
