@@ -131,6 +131,7 @@ signoff: rtl layout
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
 test: pytest signoff

@@ -93,11 +93,13 @@ corners, and every row held. Both records were made with the DAC as it was befor
 held at vmid, and neither has been repeated since.
 
 Wall time in the run of `.ci/run` on 8 cores, each bench at one corner unless said: `column` about 18 minutes
-(three corners side by side), `late_cal` 14.5, `hold` 14 (calibration 12, the reads 2 side by side), `supply` 24
-for each of its two slots side by side, `decisions` about 6 a corner, `model` about 3 a corner, a `comparator`
-sample about 11 s, a `dac` sample about 8 s, the OpenROAD flow about 8 on two threads, and `ota`, `dac_loop`,
-`dac_loop_track`, `dac_start`, `dac_drift`, `track`, `track_loop`, `track_start`, `noise` and `logic` a minute
-or less each (doc/notes/ci-time.md).
+(three corners side by side), `late_cal` 14.5, `hold` about 10 a corner (calibration, then the reads side by
+side), `supply` 19 for each of its two slots side by side, `decisions` about 6 a corner, `model` about 3 a corner,
+a `comparator` sample about 11 s, a `dac` sample about 8 s, the OpenROAD flow about 8 on two threads, and `ota`,
+`dac_loop`, `dac_loop_track`, `dac_start`, `dac_drift`, `track`, `track_loop`, `track_start`, `noise` and `logic`
+a minute or less each (doc/notes/ci-time.md). The whole run of `.ci/run` on a clean clone of 2026-12-21, on the
+sources that put the supply slots under the trapezoidal rule, took 22.7 minutes, all three configurations SIGNOFF
+PASS.
 
 ## Layout
 
