@@ -48,13 +48,15 @@ rcode0 code_low code0 5k
 rround code_high round 5k
 
 * line and the stepped input current, changed in the middle of each reset
-* out - vmid at the strobe of slot k is balance - gain*i, and i is set so that it is -5 mV + k*0.1 mV.
+* out - vmid at the strobe of slot k is balance - gain*i, and i is set so that it is sweep_start + k*0.1 mV.
 .param gain = {10u/4p}
+.param sweep_start = -5m
+.csparam sweep_start = {sweep_start}
 .param balance = 0
 .param first_step = {first + 13.5u}
 rline in vmid 100meg noisy=0
 cline in 0 1p
-binput 0 in i = {(balance - (-5m + 0.1m*max(0, floor((time - first_step)/slot) + 1)))/gain}
+binput 0 in i = {(balance - (sweep_start + 0.1m*max(0, floor((time - first_step)/slot) + 1)))/gain}
 
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column
 cdec dec 0 5f
@@ -67,11 +69,12 @@ save v(out) v(vmid) v(strobe) v(dec)
 * the step control of the channel benches (benches/calibration_run.spice)
 option reltol=1e-3 rshunt=1e12 trtol=1
 
-* balance point: the first slot's out - vmid is balance - 5 mV
+* balance point: the first slot's out - vmid is balance + sweep_start
 tran 1u $&first_stop 0 1u
 let difference = v(out) - v(vmid)
 meas tran first_input find difference at=$&first_strobe
-let found = first_input + 5m
+let start = $&sweep_start
+let found = first_input - start
 let found_mv = found*1e3
 echo balance_mv = $&found_mv
 alterparam balance = $&found

@@ -14,7 +14,6 @@ rvbias bias_source vbias 10k
 cvbias vbias 0 10p
 .include clock.spice
 
-
 * the channel, its decision load and the array under the fixed bias
 xcolumn in out vmid ibias iref reset strobe dec code5 code4 code3 code2 code1 code0 round vdd 0 column
 cdec dec 0 5f

@@ -144,11 +144,11 @@ def main():
 
     codes, calibrated = calibrate(folder, header, netlist, vdd, options.reference)
     write_codes(folder / "codes.txt", codes)
+    loaded = read_codes(folder / "codes.txt")
     temperatures = read_temperatures(temp)
     with concurrent.futures.ThreadPoolExecutor(len(temperatures)) as pool:
-        reads = list(pool.map(lambda read_temp: read(folder, header, netlist, vdd, read_temp,
-                                                     read_codes(folder / "codes.txt"), options.reference),
-                              temperatures))
+        reads = list(pool.map(lambda read_temp: read(folder, header, netlist, vdd, read_temp, loaded,
+                                                     options.reference), temperatures))
 
     print(f"{'pixel':>5} {'code':>5} {'27 C mV':>8} " + " ".join(f"{t:>5g} C mV" for t in temperatures))
     for pixel in range(PIXELS):
