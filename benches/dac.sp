@@ -2,7 +2,7 @@ DAC code sweep into vmid
 * CPU time of one run (signoff sim, 2026-12-20): about 8 s a corner or mismatch sample.
 
 * reference current
-iref 0 iref 35.2n
+iref 0 iref 70.4n
 rref iref 0 1g
 cref iref 0 1p
 

@@ -6,7 +6,7 @@ DAC reference loops: closed-loop response of each gate line to a current at its 
 * PMOS fixed source, whose gate lines settle at different rates.
 
 * reference current with the AC stimulus
-iref 0 iref dc 35.2n ac {nmos_ac}
+iref 0 iref dc 70.4n ac {nmos_ac}
 rref iref 0 1g
 cref iref 0 1p
 

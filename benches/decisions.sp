@@ -14,7 +14,7 @@ cmid vmid 0 10p
 ibias_source 0 ibias 200n
 rbias ibias 0 1g
 cbias ibias 0 1p
-iref_source 0 iref 35.2n
+iref_source 0 iref 70.4n
 rref iref 0 1g
 cref iref 0 1p
 

@@ -13,7 +13,7 @@ vammeter in vmid 0
 cline in 0 1p
 
 * reference current
-iref 0 iref 35.2n
+iref 0 iref 70.4n
 rref iref 0 1g
 cref iref 0 1p
 

@@ -10,7 +10,7 @@ cmid vmid 0 10p
 ibias 0 ibias dc 200n
 rbias ibias 0 1g
 cbias ibias 0 1p
-iref 0 iref dc 35.2n
+iref 0 iref dc 70.4n
 rref iref 0 1g
 cref iref 0 1p
 

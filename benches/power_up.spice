@@ -2,6 +2,6 @@
 .include supply_ramp.spice
 
 * DAC reference
-iref_source 0 iref pwl(0 0 10u 35.2n)
+iref_source 0 iref pwl(0 0 10u 70.4n)
 rref iref 0 1g
 cref iref 0 1p

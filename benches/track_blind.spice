@@ -6,8 +6,9 @@
 
 * The string sits at the far end of its column, so its line runs beside the column line (1 pF in the
 * array bench) for the whole column. We allow as much again for the string's own wiring and the
-* channel's input, 2 pF in all.
-.subckt blind_string line
-rblind line 0 blind_bolometer 5.68meg
+* channel's input, 2 pF in all. The noise bench sets noisy=0, because detector noise is excluded from the
+* integrator's figure.
+.subckt blind_string line noisy=1
+rblind line 0 blind_bolometer 5.68meg noisy={noisy}
 cline line 0 2p
 .ends blind_string

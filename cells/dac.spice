@@ -39,12 +39,14 @@ xtailp_mirror tailp_bias ibias vss vss dac_tail
 xtailp_diode tailp_bias tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
 xtailp tailp tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
 
-* NMOS reference, 32 units
+* NMOS reference, 64 units
+* Twice the bits' MSB, with iref at 70.4 nA, so that the noise of the reference path reaches `in` at half
+* the power (doc/notes/noise-groups.md).
 * Its drain is held at vmid, where the sinks' drains sit, because the long units' current follows Vds by
 * 13 to 15 %/V. A drain two Vgs above ground made the LSB 3 to 7 % large and let it drift with
 * temperature and supply (doc/notes/dac-drift.md). The pair steers its tail into a 16-unit diode on the
 * gate line, so the line's gate current never comes out of iref.
-xref iref gn vss vss dac_sink copies=32
+xref iref gn vss vss dac_sink copies=64
 xsensen_ref vss iref tailp vdd sg13_lv_pmos w=4u l=8u
 xsensen_mid gn vmid tailp vdd sg13_lv_pmos w=4u l=8u
 xdiode gn gn vss vss dac_sink copies=16
@@ -55,11 +57,11 @@ xdiode gn gn vss vss dac_sink copies=16
 xcompr iref compmid vss rhigh w=0.5u l=2400u
 xcompc compmid gn cap_cmim w=60u l=60u
 
-* PMOS reference, 32 units, fed by a 32-unit NMOS leg
+* PMOS reference, 64 units, fed by a 64-unit NMOS leg
 * Held at vmid by its own pair for the same reason. The other side's load sits near gp like the
 * diode, so that the two drains of the pair see the same voltage.
-xleg pref gn vss vss dac_sink copies=32
-xpref pref gp vdd vdd dac_source copies=32
+xleg pref gn vss vss dac_sink copies=64
+xpref pref gp vdd vdd dac_source copies=64
 xsensep_ref pdump pref tailn vss sg13_lv_nmos w=2u l=4u
 xsensep_mid gp vmid tailn vss sg13_lv_nmos w=2u l=4u
 xsensep_load pdump pdump vdd vdd sg13_lv_pmos w=0.25u l=12.5u

@@ -52,11 +52,12 @@ xpcas_out gate cascode pout_mid vdd sg13_lv_pmos w=10u l=1u
 xcomp_r gate comp_mid vss rhigh w=0.5u l=700u
 xcomp_c comp_mid vdd cap_cmim w=54u l=54u
 
-* blind source and its copy
+* blind source and its copy of two units, 70.4 nA into the DAC
 * Long devices in strong inversion: 20 um2 for matching, and a low gm for their gate capacitance, which
 * sets the pole behind the compensation resistor. The cascodes hold both drains at the same voltage, wherever iref sits.
 xsource source_mid gate vdd vdd sg13_lv_pmos w=0.5u l=40u
 xsource_cas blind cascode source_mid vdd sg13_lv_pmos w=10u l=1u
-xcopy copy_mid gate vdd vdd sg13_lv_pmos w=0.5u l=40u
-xcopy_cas iref cascode copy_mid vdd sg13_lv_pmos w=10u l=1u
+xcopy_a copy_mid gate vdd vdd sg13_lv_pmos w=0.5u l=40u
+xcopy_b copy_mid gate vdd vdd sg13_lv_pmos w=0.5u l=40u
+xcopy_cas iref cascode copy_mid vdd sg13_lv_pmos w=20u l=1u
 .ends track

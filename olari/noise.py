@@ -5,6 +5,7 @@ is weighted by the transfer of a reset integrator, and the sampled reset noise i
 """
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,25 @@ from . import post, rawfile
 
 PERIOD = 100e-6
 CINT = 4e-12
+
+# device groups of the breakdown, first match wins, on ngspice's hierarchical device names
+GROUPS = (
+    ("bit units", r"\.xdac\.xu\d\."),
+    ("fixed source", r"\.xdac\.x(fix|halfa|halfb)\."),
+    ("NMOS reference", r"\.xdac\.xref\."),
+    ("leg", r"\.xdac\.xleg\."),
+    ("PMOS reference", r"\.xdac\.xpref\."),
+    ("diodes", r"\.xdac\.x(diode|pdiode)\."),
+    ("sense pairs and tails", r"\.xdac\.x(sense|tail)"),
+    ("loop compensation", r"\.xdac\.xcomp"),
+    ("track source", r"\.xtrack\.xsource"),
+    ("track copy", r"\.xtrack\.xcopy"),
+    ("track amplifier and bias", r"\.xtrack\."),
+    ("CTIA, OTA and reset switch", r"\.xctia\."),
+)
+OTHER = "other"
+# the device terms must add up to the total input noise within this fraction of its power
+SUM_TOLERANCE = 0.02
 
 
 def current_weight(frequency, period=PERIOD, cint=CINT):
@@ -65,17 +85,69 @@ def spectrum(path, vector):
     return plot.scale.real, plot[vector].real
 
 
+def device_spectra(path):
+    """Frequency, the total input-referred current density and each device's own density, referred to `in`.
+
+    ngspice keeps a vector onoise_DEVICE for each device when the analysis is given points per summary, and
+    one onoise_DEVICE_GENERATOR for each of its noise generators. A device's total is the vector whose name
+    others extend, and its output density is referred to `in` by the same gain as the total.
+    """
+    plot = rawfile.read_plot(path, "Noise Spectral Density")
+    frequency, total, output = plot.scale.real, np.abs(plot["inoise_spectrum"].real), np.abs(plot["onoise_spectrum"].real)
+    if np.any(total <= 0) or np.any(output <= 0):
+        raise ValueError(f"{path}: the total noise density is zero somewhere in the band")
+    gain = output / total
+    names = [name[len("onoise_"):] for name in plot.variables if name.lower().startswith("onoise_")]
+    names = [name for name in names if name.lower() != "spectrum"]
+    devices = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    if not devices:
+        raise ValueError(f"{path}: no device spectra; the noise analysis needs points per summary")
+    return frequency, total, {name: np.abs(plot["onoise_" + name].real) / gain for name in devices}
+
+
+def group_of(device):
+    for group, pattern in GROUPS:
+        if re.search(pattern, device, re.IGNORECASE):
+            return group
+    return OTHER
+
+
+def group_noise(frequency, total, devices):
+    """RMS over one integration for each device group; the groups add in power to the total."""
+    power = {}
+    for device, density in devices.items():
+        group = group_of(device)
+        power[group] = power.get(group, 0.0) + integrated_current_noise(frequency, density) ** 2
+    whole = integrated_current_noise(frequency, total) ** 2
+    if abs(sum(power.values()) / whole - 1) > SUM_TOLERANCE:
+        raise ValueError(f"the device terms add up to {np.sqrt(sum(power.values())) * 1e3:.4g} mV, "
+                         f"the total is {np.sqrt(whole) * 1e3:.4g} mV")
+    return {group: float(np.sqrt(value)) for group, value in power.items()}
+
+
+def print_groups(by_code):
+    """Table of the groups at each code, largest first at the last code."""
+    codes = list(by_code)
+    order = sorted(set().union(*by_code.values()), key=lambda group: -by_code[codes[-1]].get(group, 0.0))
+    print("# noise over one integration by device group, mV rms at out")
+    print(f"# {'group':<28}" + "".join(f"{'code ' + str(code):>10}" for code in codes))
+    for group in order:
+        print(f"# {group:<28}" + "".join(f"{by_code[code].get(group, 0.0) * 1e3:10.4f}" for code in codes))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    results = {}
+    results, groups = {}, {}
     for code in (0, 63):
-        frequency, density = spectrum(folder / f"noise_code{code}.raw", "inoise_spectrum")
+        frequency, density, devices = device_spectra(folder / f"noise_code{code}.raw")
         integrating = integrated_current_noise(frequency, density)
+        groups[code] = group_noise(frequency, density, devices)
         frequency, density = spectrum(folder / f"reset_code{code}.raw", "onoise_spectrum")
         sampled = total_rms(frequency, density)
         results[code] = np.hypot(integrating, sampled)
         print(f"integrating_code{code}_mv = {integrating * 1e3:.4g}")
         print(f"reset_code{code}_mv = {sampled * 1e3:.4g}")
+    print_groups(groups)
     print(f"output_mv = {max(results.values()) * 1e3:.4g}")
 
 

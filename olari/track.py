@@ -12,6 +12,8 @@ DECK = ROOT / "benches" / "track.sp"
 TEMPERATURES = (0.0, 27.0, 70.0)
 V_B = 0.2
 R_BLIND = 5.68e6
+# iref is two copies of the blind current, for the DAC's 64-unit reference
+COPY_RATIO = 2
 ALPHA = -0.002
 T0 = 27.0
 MAX_RESISTANCE_ERROR = 1e-4
@@ -61,7 +63,8 @@ def check_run(run, temp):
 
 
 def ratio(current_na, temp):
-    return current_na / ideal_na(temp)
+    """iref against COPY_RATIO times V_B/R_blind(T)."""
+    return current_na / (COPY_RATIO * ideal_na(temp))
 
 
 def error_pct(ratios):
@@ -74,6 +77,17 @@ def drift_pct(ratios, middle=T0):
     if middle not in ratios or len(ratios) < 2:
         raise TrackError(f"the drift needs {middle:g} C and another temperature, not {sorted(ratios)}")
     return 100 * max(abs(value / ratios[middle] - 1) for temp, value in ratios.items() if temp != middle)
+
+
+def signed_figures(ratios, middle=T0, cold=TEMPERATURES[0], hot=TEMPERATURES[-1]):
+    """Signed ratio error at the middle temperature and signed drifts from it to each end, in percent, for
+    statistics over mismatch samples."""
+    for temp in (middle, cold, hot):
+        if temp not in ratios:
+            raise TrackError(f"the signed figures need {temp:g} C, not {sorted(ratios)}")
+    return {"ratio_pct": 100 * (ratios[middle] - 1),
+            "drift_cold_pct": 100 * (ratios[cold] / ratios[middle] - 1),
+            "drift_hot_pct": 100 * (ratios[hot] / ratios[middle] - 1)}
 
 
 def bench():
@@ -95,16 +109,18 @@ def bench():
 
     into_dac = {temp: ratio(run["iref_dac_na"], temp) for temp, run in runs.items() if temp in TEMPERATURES}
     into_vmid = {temp: ratio(run["iref_vmid_na"], temp) for temp, run in runs.items() if temp in TEMPERATURES}
-    print(f"{'temp C':>6} {'V_B/R nA':>9} {'into DAC nA':>11} {'error %':>8} {'DAC iref V':>10} {'into vmid nA':>12} "
+    print(f"{'temp C':>6} {'2V_B/R nA':>9} {'into DAC nA':>11} {'error %':>8} {'DAC iref V':>10} {'into vmid nA':>12} "
           f"{'error %':>8}")
     for temp in TEMPERATURES:
         run = runs[temp]
-        print(f"{temp:6g} {ideal_na(temp):9.4f} {run['iref_dac_na']:11.4f} {100 * (into_dac[temp] - 1):8.4f} "
+        print(f"{temp:6g} {COPY_RATIO * ideal_na(temp):9.4f} {run['iref_dac_na']:11.4f} {100 * (into_dac[temp] - 1):8.4f} "
               f"{run['iref_v']:10.4f} {run['iref_vmid_na']:12.4f} {100 * (into_vmid[temp] - 1):8.4f}")
 
     own = runs[corner_temp]
     print(f"error_pct = {error_pct(into_dac):.4f}")
     print(f"drift_pct = {drift_pct(into_dac):.4f}")
+    for name, value in signed_figures(into_dac).items():
+        print(f"{name} = {value:.4f}")
     print(f"error_vmid_pct = {error_pct(into_vmid):.4f}")
     print(f"drift_vmid_pct = {drift_pct(into_vmid):.4f}")
     print(f"supply_ua = {(own['supply_na'] - own['blind_na']) / 1e3:.4f}")

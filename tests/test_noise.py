@@ -70,3 +70,74 @@ def test_pink_noise_matches_a_dense_sum():
     low, high = np.geomspace(1e-1, 1e3, 200_001), np.linspace(1e3, 1e7, 4_000_001)
     reference = np.sqrt(sum(np.trapezoid(1e-26 * 1e3 / part * noise.current_weight(part), part) for part in (low, high)))
     assert noise.integrated_current_noise(frequency, density) == pytest.approx(reference, rel=0.02)
+
+
+# breakdown by device group
+
+def device_raw(path, reference=1.0, bits=2.0, extra_total=0.0):
+    """A noise spectrum with two devices, each with one generator, whose densities add in power to the total."""
+    frequency = np.logspace(-1, 9, 201)
+    gain = 1 / (2 * np.pi * frequency * C)
+    unit = 1e-13
+    total = np.sqrt(reference**2 + bits**2 + extra_total) * unit
+    columns = {"frequency": frequency, "inoise_spectrum": np.full(201, total), "onoise_spectrum": total * gain,
+               "onoise_n.xcolumn.xdac.xref.xm1.nsg13_lv_nmos": reference * unit * gain,
+               "onoise_n.xcolumn.xdac.xref.xm1.nsg13_lv_nmos_flicker": reference * unit * gain,
+               "onoise_n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos": bits * unit * gain,
+               "onoise_n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos_idid": bits * unit * gain}
+    write(path, list(columns), np.column_stack(list(columns.values())), plotname="Noise Spectral Density Curves")
+    return frequency
+
+
+def test_device_spectra_are_referred_to_the_input(tmp_path):
+    device_raw(tmp_path / "noise.raw")
+    _, total, devices = noise.device_spectra(tmp_path / "noise.raw")
+    assert sorted(devices) == ["n.xcolumn.xdac.xref.xm1.nsg13_lv_nmos", "n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos"]
+    assert devices["n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos"][10] == pytest.approx(2e-13)
+    assert total[0] == pytest.approx(np.sqrt(5) * 1e-13)
+
+
+def test_groups_add_in_power(tmp_path):
+    frequency = device_raw(tmp_path / "noise.raw")
+    groups = noise.group_noise(*noise.device_spectra(tmp_path / "noise.raw"))
+    assert set(groups) == {"NMOS reference", "bit units"}
+    assert groups["bit units"] / groups["NMOS reference"] == pytest.approx(2.0)
+    whole = noise.integrated_current_noise(frequency, np.full(201, np.sqrt(5) * 1e-13))
+    assert np.hypot(groups["bit units"], groups["NMOS reference"]) == pytest.approx(whole)
+
+
+def test_groups_that_miss_part_of_the_total_fail(tmp_path):
+    device_raw(tmp_path / "noise.raw", extra_total=1.0)
+    with pytest.raises(ValueError, match="add up"):
+        noise.group_noise(*noise.device_spectra(tmp_path / "noise.raw"))
+
+
+def test_spectrum_without_device_vectors_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    frequency = np.logspace(0, 6, 61)
+    write(path, ["frequency", "inoise_spectrum", "onoise_spectrum"],
+          np.column_stack([frequency, np.full(61, 3e-13), np.full(61, 2e-6)]), plotname="Noise Spectral Density Curves")
+    with pytest.raises(ValueError, match="points per summary"):
+        noise.device_spectra(path)
+
+
+@pytest.mark.parametrize("device, group", [
+    ("n.xcolumn.xdac.xu0.xm1.nsg13_lv_nmos", "bit units"),
+    ("n.xcolumn.xdac.xhalfb.xm1.nsg13_lv_pmos", "fixed source"),
+    ("n.xcolumn.xdac.xpref.xm1.nsg13_lv_pmos", "PMOS reference"),
+    ("n.xcolumn.xdac.xpdiode.xm1.nsg13_lv_pmos", "diodes"),
+    ("n.xcolumn.xdac.xtailp_mirror.xm6.nsg13_lv_nmos", "sense pairs and tails"),
+    ("n.xtrack.xcopy_b.nsg13_lv_pmos", "track copy"),
+    ("n.xtrack.xsink_out.nsg13_lv_nmos", "track amplifier and bias"),
+    ("n.xcolumn.xctia.x50.nsg13_lv_nmos", "CTIA, OTA and reset switch"),
+    ("n.xcolumn.xcmp.x3.nsg13_lv_nmos", "other"),
+])
+def test_device_groups(device, group):
+    assert noise.group_of(device) == group
+
+
+def test_group_table_puts_the_largest_first(capsys):
+    noise.print_groups({0: {"leg": 1e-4, "bit units": 2e-6}, 63: {"leg": 1e-4, "bit units": 2e-4}})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].split()[1:3] == ["bit", "units"]
+    assert lines[3].split()[1:] == ["leg", "0.1000", "0.1000"]

@@ -20,7 +20,7 @@ def resistance(temp):
 def log(temp, dac_error=0.0, vmid_error=0.0, **changes):
     """An ngspice log of the deck with both references off by the given fractions."""
     ideal = 0.2 / resistance(temp) * 1e9
-    values = {"iref_dac_na": ideal * (1 + dac_error), "iref_vmid_na": ideal * (1 + vmid_error), "blind_na": ideal,
+    values = {"iref_dac_na": 2 * ideal * (1 + dac_error), "iref_vmid_na": 2 * ideal * (1 + vmid_error), "blind_na": ideal,
               "blind_v": 0.2, "blind_vmid_na": ideal, "blind_vmid_v": 0.2, "supply_na": ideal + 150.0, "iref_v": 0.35,
               "conductance_ns": 0.005, "capacitance_ff": 7.0}
     values.update(changes)
@@ -57,6 +57,19 @@ def test_error_and_drift_known_answer():
     assert track.drift_pct(ratios) == pytest.approx(100 * (1 - 0.998 / 1.0005))
 
 
+def test_signed_figures_keep_their_signs():
+    figures = track.signed_figures({0.0: 1.011, 27.0: 1.01, 70.0: 1.0085})
+    assert figures["ratio_pct"] == pytest.approx(1.0)
+    assert figures["drift_cold_pct"] == pytest.approx(100 * (1.011 / 1.01 - 1))
+    assert figures["drift_hot_pct"] == pytest.approx(100 * (1.0085 / 1.01 - 1))
+    assert figures["drift_hot_pct"] < 0 < figures["drift_cold_pct"]
+
+
+def test_signed_figures_without_an_end_fail():
+    with pytest.raises(track.TrackError, match="70"):
+        track.signed_figures({0.0: 1.0, 27.0: 1.0})
+
+
 def test_drift_without_27c_fails():
     with pytest.raises(track.TrackError, match="27"):
         track.drift_pct({0.0: 1.0, 70.0: 1.0})
@@ -77,7 +90,7 @@ def test_damaged_log_fails(damage):
     if damage == "missing":
         text = "\n".join(line for line in text.split("\n") if not line.startswith("iref_vmid_na"))
     if damage == "garbled":
-        text = text.replace("iref_dac_na = 3", "iref_dac_na = x3")
+        text = text.replace("iref_dac_na = 7", "iref_dac_na = x7")
     if damage == "nan":
         text = log(27.0, iref_dac_na="nan")
     if damage == "error":
