@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet hold-bench-iref hold-sweep test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners dac-settle datasheet hold-bench-iref hold-sweep noise-groups test pytest signoff clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -47,19 +47,41 @@ calibrate: deps rtl layout
 # two mismatch samples of the whole channel at the typical corner, too long for CI (design review R3)
 column-mismatch: deps rtl layout
 	@mkdir -p doc/runs
-	{ echo "# make column-mismatch: signoff sim of the column bench, typical corner, 2 mismatch samples"; \
+	( echo "# make column-mismatch: signoff sim of the column bench, typical corner, 2 mismatch samples"; \
 	  $(SIGNOFF) sim signoff/column.toml column --corner tt --samples 2 -j 2 --out build/signoff/column-mismatch; \
-	  for run in build/signoff/column-mismatch/spec/column/tt_sample_*; do echo "# $$run"; cat $$run/post.log; done; \
-	} > doc/runs/column-mismatch.txt 2>&1; status=$$?; cat doc/runs/column-mismatch.txt; exit $$status
+	  status=$$?; \
+	  for run in build/signoff/column-mismatch/spec/column/tt_sample_*; do echo "# $$run"; cat $$run/post.log || status=1; done; \
+	  exit $$status; \
+	) > doc/runs/column-mismatch.txt 2>&1; status=$$?; cat doc/runs/column-mismatch.txt; exit $$status
 
-# each block's shortest bench once at the crossings of corners/crossed.toml, too many corners for CI
+# the block benches once at the crossings of corners/crossed.toml, too many corners for CI
 CROSSED := ss_1v08_70c,ff_1v08_70c,ff_1v32_0c,tt_1v2_0c,tt_1v2_70c,ss_bcs_passives,ff_wcs_passives
+CROSSED_BENCHES := ota comparator dac dac_loop dac_loop_track dac_start dac_drift decisions noise noise_track track track_loop track_start
 crossed-corners: deps rtl layout
 	@mkdir -p doc/runs
-	{ echo "# make crossed-corners: signoff sim of corners/crossed.toml, benches ota comparator dac dac_loop decisions, nominal (no mismatch)"; \
-	  $(SIGNOFF) sim corners/crossed.toml ota comparator dac dac_loop decisions --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/crossed; \
-	  echo; cat build/signoff/crossed/spec/table.md; \
-	} > doc/runs/crossed-corners.txt 2>&1; status=$$?; cat doc/runs/crossed-corners.txt; exit $$status
+	( echo "# make crossed-corners: signoff sim of corners/crossed.toml, benches $(CROSSED_BENCHES), nominal (no mismatch)"; \
+	  $(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/crossed; \
+	  status=$$?; echo; cat build/signoff/crossed/spec/table.md || status=1; exit $$status; \
+	) > doc/runs/crossed-corners.txt 2>&1; status=$$?; cat doc/runs/crossed-corners.txt; exit $$status
+
+# DAC settling from power-up at both end codes, with the bench's iref and with the tracking reference
+dac-settle: deps
+	@mkdir -p doc/runs
+	{ echo "# make dac-settle: signoff sim of the dac_settle and dac_settle_track benches, nominal (no mismatch)"; \
+	  $(SIGNOFF) sim signoff/column.toml dac_settle dac_settle_track --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	    --out build/signoff/dac-settle; \
+	} > doc/runs/dac-settle.txt 2>&1; status=$$?; cat doc/runs/dac-settle.txt; exit $$status
+
+# integrator noise by device group at tt and fast, with either reference
+noise-groups: deps rtl layout
+	@mkdir -p doc/runs
+	( echo "# make noise-groups: signoff sim of the noise and noise_track benches at tt and fast, nominal (no mismatch)"; \
+	  $(SIGNOFF) sim signoff/column.toml noise noise_track --corner tt,fast --samples 0 -j $(JOBS) --out build/signoff/noise-groups; \
+	  status=$$?; \
+	  for bench in noise noise_track; do for corner in tt fast; do \
+	    echo; echo "# $$bench $$corner"; cat build/signoff/noise-groups/spec/$$bench/$$corner/post.log || status=1; \
+	  done; done; exit $$status; \
+	) > doc/runs/noise-groups.txt 2>&1; status=$$?; cat doc/runs/noise-groups.txt; exit $$status
 
 # datasheet plots, each from its own runs; the model's calibrations use the block parameters of each corner
 DATASHEET_RUNS := build/signoff/datasheet
