@@ -72,15 +72,20 @@ dac-settle: deps
 	    --out build/signoff/dac-settle; \
 	} > doc/runs/dac-settle.txt 2>&1; status=$$?; cat doc/runs/dac-settle.txt; exit $$status
 
-# integrator noise by device group at tt and fast, with either reference
+# integrator noise by device group at tt and fast, with either reference, and with the blind string's own noise
 noise-groups: deps rtl layout
 	@mkdir -p doc/runs
 	( echo "# make noise-groups: signoff sim of the noise and noise_track benches at tt and fast, nominal (no mismatch)"; \
 	  $(SIGNOFF) sim signoff/column.toml noise noise_track --corner tt,fast --samples 0 -j $(JOBS) --out build/signoff/noise-groups; \
 	  status=$$?; \
-	  for bench in noise noise_track; do for corner in tt fast; do \
-	    echo; echo "# $$bench $$corner"; cat build/signoff/noise-groups/spec/$$bench/$$corner/post.log || status=1; \
-	  done; done; exit $$status; \
+	  $(SIGNOFF) sim signoff/column.toml noise_track --corner tt,fast --samples 0 --at blind_noisy=1 -j $(JOBS) \
+	    --out build/signoff/noise-groups-blind || status=1; \
+	  for run in noise/tt noise/fast noise_track/tt noise_track/fast; do \
+	    echo; echo "# $$run"; cat build/signoff/noise-groups/spec/$$run/post.log || status=1; \
+	  done; \
+	  for run in build/signoff/noise-groups-blind/spec/noise_track/*; do \
+	    echo; echo "# noise_track, blind string with its thermal noise, $${run##*/}"; cat $$run/post.log || status=1; \
+	  done; exit $$status; \
 	) > doc/runs/noise-groups.txt 2>&1; status=$$?; cat doc/runs/noise-groups.txt; exit $$status
 
 # datasheet plots, each from its own runs; the model's calibrations use the block parameters of each corner

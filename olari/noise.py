@@ -29,6 +29,7 @@ GROUPS = (
     ("track copy", r"\.xtrack\.xcopy"),
     ("track amplifier and bias", r"\.xtrack\."),
     ("CTIA, OTA and reset switch", r"\.xctia\."),
+    ("blind string", r"(^|\.)xblind\."),
 )
 OTHER = "other"
 # the device terms must add up to the total input noise within this fraction of its power

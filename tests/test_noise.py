@@ -130,6 +130,7 @@ def test_spectrum_without_device_vectors_fails(tmp_path):
     ("n.xtrack.xcopy_b.nsg13_lv_pmos", "track copy"),
     ("n.xtrack.xsink_out.nsg13_lv_nmos", "track amplifier and bias"),
     ("n.xcolumn.xctia.x50.nsg13_lv_nmos", "CTIA, OTA and reset switch"),
+    ("r.xblind.rblind", "blind string"),
     ("n.xcolumn.xcmp.x3.nsg13_lv_nmos", "other"),
 ])
 def test_device_groups(device, group):
