@@ -25,3 +25,10 @@ fast (signoff sim). Scratch runs of the same deck with other line capacitances:
 | 8 pF | 46.7 | 56.7 | 36.9 |
 
 The margin holds 45 degrees up to 5 pF of line, so a longer blind line needs a larger capacitor.
+
+The degenerated source and copy (doc/notes/track-noise.md) lower the source's transconductance to about
+0.14 uS, and the wider pair raises the amplifier's to 1.15 uS. The compensation is now 3.2 Mohm (1000 um) in
+series with 4.4 pF split between vdd and vss (doc/notes/track-start-up.md), and `track_loop` gives 74.0, 78.6
+and 62.9 degrees with crossovers of 25, 27 and 22 kHz at tt, slow and fast
+(`signoff sim signoff/column.toml track_loop --corner tt,slow,fast --samples 0`). Of the networks swept,
+700 um gave 57 degrees at fast and 400 um 46 degrees.
