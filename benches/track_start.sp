@@ -49,7 +49,8 @@ meas tran blind_voltage avg v(blind) from=450u to=500u
 let deviation = abs(i(viref)/final - 1)
 meas tran settle when deviation=0.01 cross=last
 let settle_us = settle*1e6
-let final_error_pct = (final/(blind_current*0.2/blind_voltage) - 1)*100
+* iref is two copies of the blind current
+let final_error_pct = (final/(2*blind_current*0.2/blind_voltage) - 1)*100
 print settle_us final_error_pct
 .endc
 .end
