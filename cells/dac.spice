@@ -16,15 +16,20 @@ xm1 d g s b sg13_lv_nmos w={0.4u*copies} l=130u ng={copies}
 xm1 d g s b sg13_lv_pmos w=0.25u l=200u m={copies}
 .ends dac_source
 
-* tail sink, a sixth of the channel's bias diode (w=1u l=4u at 200 nA) as six of its devices in series
-.subckt dac_tail d g s b
+* tail sinks, the channel's bias diode (w=1u l=4u at 200 nA) as five or three of its devices in series
+.subckt dac_tail5 d g s b
 xm1 d g n1 b sg13_lv_nmos w=1u l=4u
 xm2 n1 g n2 b sg13_lv_nmos w=1u l=4u
 xm3 n2 g n3 b sg13_lv_nmos w=1u l=4u
 xm4 n3 g n4 b sg13_lv_nmos w=1u l=4u
-xm5 n4 g n5 b sg13_lv_nmos w=1u l=4u
-xm6 n5 g s b sg13_lv_nmos w=1u l=4u
-.ends dac_tail
+xm5 n4 g s b sg13_lv_nmos w=1u l=4u
+.ends dac_tail5
+
+.subckt dac_tail3 d g s b
+xm1 d g n1 b sg13_lv_nmos w=1u l=4u
+xm2 n1 g n2 b sg13_lv_nmos w=1u l=4u
+xm3 n2 g s b sg13_lv_nmos w=1u l=4u
+.ends dac_tail3
 
 .subckt dac_inv a y vdd vss
 xmn y a vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -33,10 +38,14 @@ xmp y a vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 
 .subckt dac in vmid iref ibias code5 code4 code3 code2 code1 code0 round vdd vss
 
-* sense amplifier tails, 33 nA each
-xtailn tailn ibias vss vss dac_tail
-xtailp_mirror tailp_bias ibias vss vss dac_tail
-xtailp_diode tailp_bias tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
+* sense amplifier tails
+* The PMOS mirror divides the 69 nA of three stacked devices down to 16 nA. At that ratio its diode and
+* the stack add a fifth of the noise power that a one-to-one mirror adds to the tail, and the tail's
+* noise reaches the gate line in the integration band (doc/notes/dac-loop-noise.md). The NMOS pair's
+* tail is 38 nA, which its loop needs to slew gp at power-up.
+xtailn tailn ibias vss vss dac_tail5
+xtailp_mirror tailp_bias ibias vss vss dac_tail3
+xtailp_diode tailp_bias tailp_bias vdd vdd sg13_lv_pmos w=20u l=16u
 xtailp tailp tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
 
 * NMOS reference, 64 units
@@ -44,26 +53,32 @@ xtailp tailp tailp_bias vdd vdd sg13_lv_pmos w=4u l=16u
 * the power (doc/notes/noise-groups.md).
 * Its drain is held at vmid, where the sinks' drains sit, because the long units' current follows Vds by
 * 13 to 15 %/V. A drain two Vgs above ground made the LSB 3 to 7 % large and let it drift with
-* temperature and supply (doc/notes/dac-drift.md). The pair steers its tail into a 16-unit diode on the
+* temperature and supply (doc/notes/dac-drift.md). The pair steers its tail into a 10-unit diode on the
 * gate line, so the line's gate current never comes out of iref.
+* The diode takes about 70 % of the 16 nA tail, which keeps the pair's transconductance well below the
+* diode's and damps the loop. The mid side is twice as wide to match the current densities, so that iref
+* sits within 8 mV of vmid at the three corners.
 xref iref gn vss vss dac_sink copies=64
 xsensen_ref vss iref tailp vdd sg13_lv_pmos w=4u l=8u
-xsensen_mid gn vmid tailp vdd sg13_lv_pmos w=4u l=8u
-xdiode gn gn vss vss dac_sink copies=16
+xsensen_mid gn vmid tailp vdd sg13_lv_pmos w=8u l=8u
+xdiode gn gn vss vss dac_sink copies=10
 
 * NMOS loop compensation
-* 7.6 Mohm and 5.4 pF here, 10.5 Mohm and 6.3 pF on the PMOS loop, hold the closed-loop peaking under
-* 2 dB over the corners (dac_loop and dac_loop_track benches).
+* 7.8 Mohm and 5.4 pF here, 10.7 Mohm and 6.3 pF on the PMOS loop, at tt. The rhigh spreads from -32 to
+* +33 % over the corners, and its own capacitance (0.16 pF at each end of 3300 um) puts a pole at the
+* reference drain, so a longer resistor peaks at slow (doc/notes/dac-loop-peaking.md).
 xcompr iref compmid vss rhigh w=0.5u l=2400u
 xcompc compmid gn cap_cmim w=60u l=60u
 
 * PMOS reference, 64 units, fed by a 64-unit NMOS leg
 * Held at vmid by its own pair for the same reason. The other side's load sits near gp like the
 * diode, so that the two drains of the pair see the same voltage.
+* The pair's devices are long and narrow, so they run in moderate inversion with two thirds of the
+* transconductance of a 2/4 pair in weak inversion, which damps the loop without a larger capacitor.
 xleg pref gn vss vss dac_sink copies=64
 xpref pref gp vdd vdd dac_source copies=64
-xsensep_ref pdump pref tailn vss sg13_lv_nmos w=2u l=4u
-xsensep_mid gp vmid tailn vss sg13_lv_nmos w=2u l=4u
+xsensep_ref pdump pref tailn vss sg13_lv_nmos w=0.3u l=24u
+xsensep_mid gp vmid tailn vss sg13_lv_nmos w=0.3u l=24u
 xsensep_load pdump pdump vdd vdd sg13_lv_pmos w=0.25u l=12.5u
 xpdiode gp gp vdd vdd dac_source copies=16
 
