@@ -63,6 +63,16 @@ xsensen_ref vss iref tailp vdd sg13_lv_pmos w=4u l=8u
 xsensen_mid gn vmid tailp vdd sg13_lv_pmos w=8u l=8u
 xdiode gn gn vss vss dac_sink copies=10
 
+* start-up pair
+* After power-up the tail alone charges gn, while the current into iref runs through the compensation
+* resistor and lifts iref far above vmid (0.89 V at slow), where the tracking reference's copy leaves
+* saturation. This pair steers another 28 nA into gn while iref sits well above vmid. Its built-in offset
+* of about 0.2 V (W/L 2/1 against 0.15/24) keeps the gn side nearly off in operation, and its small gate
+* adds little leakage to iref (doc/notes/dac-start-up-track.md).
+xboost_tail tailb tailp_bias vdd vdd sg13_lv_pmos w=8u l=16u
+xboost_ref vss iref tailb vdd sg13_lv_pmos w=2u l=1u
+xboost_mid gn vmid tailb vdd sg13_lv_pmos w=0.15u l=24u
+
 * NMOS loop compensation
 * 7.8 Mohm and 5.4 pF here, 10.7 Mohm and 6.3 pF on the PMOS loop, at tt. The rhigh spreads from -32 to
 * +33 % over the corners, and its own capacitance (0.16 pF at each end of 3300 um) puts a pole at the
