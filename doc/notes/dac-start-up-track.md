@@ -1,7 +1,7 @@
 # DAC start-up with the tracking reference after the loop retune
 
 Once the doubled reference and the retuned loops (doc/notes/dac-loop-peaking.md) met the tracking reference
-with degenerated sources (doc/notes/track-noise.md), the `track_start` bench gave 49.6, 178.6 and 69.4 us at fast,
+with degenerated sources (doc/notes/track-noise.md), the `track_start` bench gave 49.6, 178.6 and 72.5 us at fast,
 slow and tt, over the 150 us row at slow (`signoff sim signoff/column.toml track_start --corner tt,slow,fast`).
 Each cell had met the row on its own branch.
 
@@ -24,7 +24,7 @@ tt,slow,fast --samples 0`):
 
 | Row | Without | With, gn side 0.15/8 um | With, gn side 0.15/24 um |
 |---|---|---|---|
-| track_start_up (us) | 69.4 / 178.6 / 49.6 | – / 109.9 / 49.6 | – / 120.6 / 49.6 |
+| track_start_up (us) | 72.5 / 178.6 / 49.6 | 54.8 / 109.9 / 49.6 | 71.4 / 120.6 / 49.6 |
 | dac_loop_peaking (dB) | 0.86 / 1.12 / 1.11 | largest 1.40 | largest 1.23 |
 | noise (mV) | 0.413 / 0.404 / 0.427 | largest 0.429 | largest 0.427 |
 | noise_track (mV) | 0.418 to 0.480 | largest 0.486 | largest 0.483 |
