@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet hold-bench-iref hold-sweep test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners datasheet hold-bench-iref hold-mismatch hold-sweep test pytest signoff clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -111,6 +111,17 @@ hold-bench-iref: deps rtl layout
 	    --out build/signoff/hold-bench-iref; \
 	  for corner in tt slow fast; do echo "# $$corner"; cat build/signoff/hold-bench-iref/spec/hold/$$corner/command.log; done; \
 	} > doc/runs/hold-bench-iref.txt 2>&1; status=$$?; cat doc/runs/hold-bench-iref.txt; exit $$status
+
+# four mismatch samples of the hold bench at the fast corner, too long for CI
+# signoff's exit status is kept past the record's loop, so that a failed run fails the target.
+hold-mismatch: deps rtl layout
+	@mkdir -p doc/runs
+	( echo "# make hold-mismatch: signoff sim signoff/column.toml hold --corner fast --samples 4 -j $(JOBS)"; \
+	  $(SIGNOFF) sim signoff/column.toml hold --corner fast --samples 4 -j $(JOBS) --out build/signoff/hold-mismatch; \
+	  status=$$?; \
+	  for run in build/signoff/hold-mismatch/spec/hold/fast_sample_*; do echo "# $$run"; cat $$run/command.log; done; \
+	  exit $$status; \
+	) > doc/runs/hold-mismatch.txt 2>&1; status=$$?; cat doc/runs/hold-mismatch.txt; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

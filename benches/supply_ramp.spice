@@ -14,3 +14,10 @@ cmid vmid 0 10p
 ibias_source 0 ibias pwl(0 0 10u 200n)
 rbias ibias 0 1g
 cbias ibias 0 1p
+
+* power-up step guard
+* The CTIA's output mirror carries no current while the OTA slews out to vmid, and it comes back on as late as
+* 13.3 us in the hold bench. Steps of a few hundred ns across that turn-on sent the kit's PSP model to NaN
+* (doc/notes/hold-mismatch-stop.md), so a breakpoint every 20 ns from 10 to 16 us keeps them short.
+vsteps power_up_steps 0 pulse(0 1 10u 20n 20n 20n 80n 75)
+rsteps power_up_steps 0 1meg

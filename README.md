@@ -242,6 +242,7 @@ presets) is tested by `pytest` on synthetic data with known answers and on trunc
 | `make datasheet` | the datasheet's plots in `doc/`, from runs of the `ota`, `dac` and `model` benches and of the model |
 | `make hold-sweep` | the model's hold runs over die temperature with and without the tracking reference, `doc/model-hold.png` and `doc/runs/hold-sweep.txt` |
 | `make hold-bench-iref` | the hold bench with the bench's fixed iref in place of the tracking reference, recorded in `doc/runs/hold-bench-iref.txt` |
+| `make hold-mismatch` | four mismatch samples of the hold bench at the fast corner, recorded in `doc/runs/hold-mismatch.txt` |
 
 Python 3.11 with numpy, scipy, pytest and matplotlib is used (`requirements.txt`). `.ci/run` installs them and
 calls `make test`.
