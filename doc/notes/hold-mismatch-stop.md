@@ -9,7 +9,7 @@ it with `ngspice -b` to 50 us. It stopped at 11.294 us in the same way, and with
 'non-convergence, node vmid is nan' before it gave up.
 
 On 5bba1b5 (DAC reference doubled), `signoff sim signoff/column.toml hold --corner fast --samples 2 -j 1`
-completed every run, but only because the stop had moved to other draws (see the table below).
+completed every run. The scratch runs further down show that the stop had only moved to other draws.
 
 | Run | calibrated_ok | residual_mv |
 |---|---|---|
@@ -26,30 +26,31 @@ side's PMOS cascode (xmc1) is cut off, and the output mirror (xmn1, xmc3) carrie
 (`mirror`) at about 0.07 V. Out rises at about 0.2 V/us. When it is a few tens of mV from vmid the pair
 rebalances, fold_mirror returns to 1.18 V within about 0.2 us, and the mirror turns on.
 
-After the ramp's last breakpoint the steps grow, and in the stopped runs the steps before the stop were 65 to
-320 ns long, enough to span that turn-on.
-We compiled the kit's PSP Verilog-A with openvaf into a scratch copy that prints the terminal voltages of every
-device outside −0.15 to 1.45 V, as in `column-slow-stall.md`, and ran the dfb74fc deck with it. In the failing
-step the first Newton iterate puts fold_mirror at 1.59 V (from 0.47 V). The second puts mirror at 1.89 V, and
-the third puts the mirror's drain (`sink_mirror`) at −32.4 V. These are devices X51, X26 and X8 of the extracted
-CTIA (xmc1, xmn1 and xmc3 of `cells/ota.spice`). The iterates then spread through the channel to tens of volts
-and NaN. The kit's MOS models reach ngspice through OSDI without voltage limiting, so nothing holds back an
-iterate taken from a device at zero current, and every shorter retry restarts from the NaN. Note that vmid is
-the gate of the pair's half on fold_mirror, which is why ngspice names it.
+After the ramp's last breakpoint the steps grow again. In the stopped runs the steps before the stop were 65 to
+320 ns long, enough to span that turn-on. We compiled the kit's PSP Verilog-A with openvaf into a scratch copy
+that prints the terminal voltages of every device outside −0.15 to 1.45 V, as in `column-slow-stall.md`, and ran
+the dfb74fc deck with it. In the failing step the first Newton iterate puts fold_mirror at 1.59 V (from 0.47 V).
+The second puts mirror at 1.89 V, and the third puts the mirror's drain (`sink_mirror`) at −32.4 V. These are
+devices X51, X26 and X8 of the extracted CTIA (xmc1, xmn1 and xmc3 of `cells/ota.spice`). The iterates then
+spread through the channel to tens of volts and NaN. The kit's MOS models reach ngspice through OSDI without
+voltage limiting, so nothing holds back an iterate taken from a device at zero current, and every shorter retry
+restarts from the NaN. Note that vmid is the gate of the pair's half on fold_mirror, which is why ngspice names
+it.
 
-The stop is numerical. The waveforms of the runs that complete show a normal slew and settling. The first six stopped
-runs each ran through once breakpoints every 100, 50, 20 or 10 ns were added after the ramp, and the mirror
-turned on within 0.02 us of the same time whatever the spacing. A first try used a pulse of zero width, which
-ngspice takes as lasting the whole run, so it set no breakpoints. The stopped runs still ran through with it,
-because any change to the sequence of steps moves the stop.
+The stop is numerical. The runs that complete show a normal slew and settling, and the first six stopped runs
+each ran through once breakpoints every 100, 50, 20 or 10 ns were added after the ramp, with the mirror turning
+on within 0.02 us of the same time whatever the spacing. A first try used a pulse of zero width, which ngspice
+takes as lasting the whole run, so it set no breakpoints. The stopped runs still ran through with it, because any
+change to the sequence of steps moves the stop.
 
-The hold bench meets the stop and the column bench does not, because the tracking reference's bias sink and
-folding sinks hang 444 um² of long NMOS gate on `ibias`, which the bench feeds with a current ramping from zero.
-The line charges later, the OTA starts about 2 us later, and it leaves slew after the ramp. In scratch runs at
-tt and slow (nominal and seeds 1 to 5), the mirror turned on at 9.31 to 10.51 us when the tracking reference's
-`ibias` pin was driven from a voltage copy of `ibias` (a scratch VCVS), at 9.31 to 10.50 us with the bench's iref
-in place of the tracking reference, and at 11.74 to 12.88 us with the bench as it is. The cell is not at fault, because the settle
-interval is 960 us.
+The stop shows up in the hold bench because the tracking reference's bias sink and folding sinks hang 444 um² of
+long NMOS gate on `ibias`, which the bench feeds with a current ramping from zero. The line charges later, the
+OTA starts about 2 us later, and it leaves slew well after the ramp. In scratch runs at tt and slow (nominal and
+seeds 1 to 5) the mirror turned on at 9.31 to 10.51 us when the tracking reference's `ibias` pin was driven from
+a voltage copy of `ibias` (a scratch VCVS), at 9.31 to 10.50 us with the bench's iref in place of the tracking
+reference, and at 11.74 to 12.88 us with the bench as it is. In the column bench the turn-on comes during the
+ramp or just after it, where the steps are still short. Neither cell is at fault, since the later start costs
+about 2 us of the 960 us settle interval.
 
 Scratch power-ups of the calibration deck to 50 us (`ngspice -b`, this commit's cells unless noted). Seed 0 is
 the nominal run, and the turn-on is when `mirror` first exceeds 0.15 V.
