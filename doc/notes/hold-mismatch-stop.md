@@ -29,13 +29,14 @@ rebalances, fold_mirror returns to 1.18 V within about 0.2 us, and the mirror tu
 After the ramp's last breakpoint the steps grow again. In the stopped runs the steps before the stop were 65 to
 320 ns long, enough to span that turn-on. We compiled the kit's PSP Verilog-A with openvaf into a scratch copy
 that prints the terminal voltages of every device outside −0.15 to 1.45 V, as in `column-slow-stall.md`, and ran
-the dfb74fc deck with it. In the failing step the first Newton iterate puts fold_mirror at 1.59 V (from 0.47 V).
-The second puts mirror at 1.89 V, and the third puts the mirror's drain (`sink_mirror`) at −32.4 V. These are
-devices X51, X26 and X8 of the extracted CTIA (xmc1, xmn1 and xmc3 of `cells/ota.spice`). The iterates then
-spread through the channel to tens of volts and NaN. The kit's MOS models reach ngspice through OSDI without
-voltage limiting, so nothing holds back an iterate taken from a device at zero current, and every shorter retry
-restarts from the NaN. Note that vmid is the gate of the pair's half on fold_mirror, which is why ngspice names
-it.
+the dfb74fc deck with it. It stopped at the same 11.294 us (the probed build is not exactly the kit's, and it ran
+the stopped tt 0 C deck of seed 7 through). In the failing step the first Newton iterate puts fold_mirror at
+1.59 V (from 0.47 V). The second puts mirror at 1.89 V, and the third puts the mirror's drain (`sink_mirror`) at
+−32.4 V. These are devices X51, X26 and X8 of the extracted CTIA (xmc1, xmn1 and xmc3 of `cells/ota.spice`). The
+iterates then spread through the channel to tens of volts and NaN. The kit's MOS models reach ngspice through OSDI
+without voltage limiting, so nothing holds back an iterate taken from a device at zero current, and every shorter
+retry restarts from the NaN. Note that vmid is the gate of the pair's half on fold_mirror, which is why ngspice
+names it.
 
 The stop is numerical. The runs that complete show a normal slew and settling, and the first six stopped runs
 each ran through once breakpoints every 100, 50, 20 or 10 ns were added after the ramp, with the mirror turning
@@ -84,3 +85,7 @@ agree with the runs of 5bba1b5 without the guard to within 0.001 mV.
 | fast, sample 2 | 16 | 9.713 | 9.319 |
 | fast, sample 3 | 16 | 17.293 | 19.096 |
 | fast, sample 4 | 16 | 14.842 | 18.604 |
+
+The guard reaches the other channel benches too. `signoff sim signoff/column.toml column --corner slow -j 1`
+gave 11.88028 mV, 6 frames and 16 pixels with it, against 11.88024 mV on a copy of 5bba1b5 without it, and 93
+scratch power-ups of the column deck (the corners and seeds of the table above) all ran to 50 us with it.
