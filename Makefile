@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners dac-settle datasheet hold-bench-iref hold-sweep noise-groups test pytest signoff clean
+.PHONY: all deps rtl layout calibrate column-mismatch crossed-corners dac-settle datasheet hold-bench-iref hold-mismatch hold-sweep noise-groups test pytest signoff clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -133,11 +133,24 @@ hold-sweep: deps rtl layout
 # the hold bench with the bench's fixed iref in place of the tracking reference, at every corner, too long for CI
 hold-bench-iref: deps rtl layout
 	@mkdir -p doc/runs
-	{ echo "# make hold-bench-iref: signoff sim of the hold bench with -D hold_reference=bench, tracking reference left out"; \
+	( echo "# make hold-bench-iref: signoff sim of the hold bench with -D hold_reference=bench, tracking reference left out"; \
 	  $(SIGNOFF) sim signoff/column.toml hold -D hold_reference=bench --corner tt,slow,fast --samples 0 -j 3 \
 	    --out build/signoff/hold-bench-iref; \
-	  for corner in tt slow fast; do echo "# $$corner"; cat build/signoff/hold-bench-iref/spec/hold/$$corner/command.log; done; \
-	} > doc/runs/hold-bench-iref.txt 2>&1; status=$$?; cat doc/runs/hold-bench-iref.txt; exit $$status
+	  status=$$?; \
+	  for corner in tt slow fast; do echo "# $$corner"; cat build/signoff/hold-bench-iref/spec/hold/$$corner/command.log || status=1; done; \
+	  exit $$status; \
+	) > doc/runs/hold-bench-iref.txt 2>&1; status=$$?; cat doc/runs/hold-bench-iref.txt; exit $$status
+
+# the hold bench at the fast corner with four mismatch samples, too long for CI
+hold-mismatch: deps rtl layout
+	@mkdir -p doc/runs
+	( echo "# make hold-mismatch: signoff sim signoff/column.toml hold --corner fast --samples 4 -j $(JOBS)"; \
+	  $(SIGNOFF) sim signoff/column.toml hold --corner fast --samples 4 -j $(JOBS) --out build/signoff/hold-mismatch; \
+	  status=$$?; \
+	  for run in build/signoff/hold-mismatch/spec/hold/fast build/signoff/hold-mismatch/spec/hold/fast_sample_*; do \
+	    echo "# $$run"; cat $$run/command.log || status=1; \
+	  done; exit $$status; \
+	) > doc/runs/hold-mismatch.txt 2>&1; status=$$?; cat doc/runs/hold-mismatch.txt; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
