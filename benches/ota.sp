@@ -64,7 +64,14 @@ let loop_phase = 180/pi*cph(v(in)/difference)
 meas ac gain_db find ota_gain at=1
 meas ac crossover when loop_gain=0 cross=last
 meas ac phase_at_crossover find loop_phase at=crossover
-let margin = 180 + phase_at_crossover
+
+* whole turns off the unwrapped phase
+* cph unwraps from the principal value at 0.1 Hz, where the loop's phase lies near 180 degrees, so the curve
+* can start a whole turn off and the margin read 360 degrees high. We shift the curve by whole turns so that
+* the phase at the crossover lies in (-360, 0].
+let turns = floor((phase_at_crossover + 360)/360)
+let loop_phase = loop_phase - 360*turns
+let margin = 180 + phase_at_crossover - 360*turns
 echo pm_deg = $&margin
 
 * curves for the datasheet
