@@ -130,7 +130,8 @@ hold-sweep: deps rtl layout
 	$(PYTHON) -m olari.plots hold $(HOLD_TABLES) doc/model-hold.png \
 	  --caption "make hold-sweep: python3 -m olari.model hold --random $(HOLD_SETS) --seed 1, block runs at 0, 27 and 70 C"
 
-# the hold bench with the bench's fixed iref in place of the tracking reference, at every corner, too long for CI
+# the hold bench with the bench's fixed iref in place of the tracking reference, at every corner, too long for CI;
+# the hold row is expected to fail without the tracking reference, and the target then exits non-zero
 hold-bench-iref: deps rtl layout
 	@mkdir -p doc/runs
 	( echo "# make hold-bench-iref: signoff sim of the hold bench with -D hold_reference=bench, tracking reference left out"; \
