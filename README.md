@@ -46,60 +46,70 @@ reference stay schematics.
 | Row | Limit | tt | slow | fast | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | 16 | 16 | extracted core, DAC schematic | bench `column` |
-| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.21 | 11.45 | 14.65 | extracted core, DAC schematic | bench `column` |
+| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.22 | 11.73 | 14.66 | extracted core, DAC schematic | bench `column` |
 | convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
-| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 14.34 | – | – | extracted core, DAC schematic | bench `late_cal` |
-| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.388, of which the controller 0.487 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
-| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.92 | 70.18 | 69.07 | extracted core | bench `ota` |
-| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 80.01 | 82.74 | 78.44 | extracted core | bench `ota` |
-| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
+| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 12.92 | – | – | extracted core, DAC schematic | bench `late_cal` |
+| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.482, of which the controller 0.488 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
+| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.91 | 70.17 | 69.04 | extracted core | bench `ota` |
+| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.87 | 82.60 | 78.30 | extracted core | bench `ota` |
+| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | −4.62 to 5.44 (mean ± 3σ) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
 | decisions_count, _wrong, _near (own rows) | ≥ 100, 0, ≥ 1 | 101, 0, 2 | 101, 0, 2 | 101, 0, 2 | extracted core, DAC schematic | bench `decisions` |
 | dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | schematic | bench `dac` |
-| dac_span (`dac.span_na`) | ≥ 30 nA | 33.98 | 34.02 | 33.94 | schematic | bench `dac` |
-| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.081 | 1.080 | 1.080 | schematic | bench `dac` |
-| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.351 (sample 13) | – | – | schematic | bench `dac`, 30 mismatch samples |
-| dac_midpoint (own row, H4) | ±1 LSB | -0.068 | -0.001 | -0.085 | schematic | bench `dac` |
-| dac_loop_peaking (own row) | ≤ 2.3 dB | 1.18 | 1.69 | 1.89 | schematic | bench `dac_loop` |
-| dac_loop_track_peaking (own row) | ≤ 2.3 dB | 1.10 | 1.24 | 1.50 | schematic | bench `dac_loop_track` |
-| dac_start (own row, R2) | ≤ 0.1 nA | 0.004 | 0.068 | 0.000 | schematic | bench `dac_start` |
-| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.488 | – | – | extracted core, DAC schematic | bench `noise` |
-| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.06 | 0.26 | 0.09 | model against extracted core, DAC schematic | bench `model` |
+| dac_span (`dac.span_na`) | ≥ 30 nA | 34.29 | 34.24 | 34.26 | schematic | bench `dac` |
+| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.090 | 1.088 | 1.090 | schematic | bench `dac` |
+| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.288 (sample 14) | – | – | schematic | bench `dac`, 30 mismatch samples |
+| dac_midpoint (own row, H4) | ±1 LSB | −0.044 | 0.029 | −0.074 | schematic | bench `dac` |
+| dac_loop_peaking (own row) | ≤ 2.3 dB | 0.94 | 1.22 | 1.23 | schematic | bench `dac_loop` |
+| dac_loop_track_peaking (own row) | ≤ 2.3 dB | 0.64 | 0.84 | 0.93 | schematic | bench `dac_loop_track` |
+| dac_start (own row, R2) | ≤ 0.1 nA | 0.006 | 0.048 | 0.000 | schematic | bench `dac_start` |
+| noise (`noise.output_mv`), noise_corners (own row) | ≤ 0.5 mV (the specification's at tt) | 0.413 | 0.404 | 0.427 | extracted core, DAC schematic | bench `noise` |
+| noise_track (own row, D3) | ≤ 0.5 mV | 0.441 | 0.419 | 0.483 | extracted core, DAC and `track` schematics | bench `noise_track` |
+| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.05 | 0.21 | 0.05 | model against extracted core, DAC schematic | bench `model` |
 | logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
 | logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
 | flow_violations (`flow.violations`) | 0 | 0 | – | – | routed controller | bench `flow` |
-| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 2997.58 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
+| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 2997.6 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
 | flow_hold_slack (`flow.hold_slack_ns`) | ≥ 0 ns | 0.106 (fast) | – | – | routed controller, 5 % derate | bench `flow` |
 
 Rows of the shutterless hold mode, all the project's own. The same hold with the bench's fixed iref in place of
-the tracking reference ends at 64.9, 38.4 and 73.4 mV at tt, slow and fast (`make hold-bench-iref`,
+the tracking reference ends at 58.8, 43.5 and 65.6 mV at tt, slow and fast (`make hold-bench-iref`,
 `doc/runs/hold-bench-iref.txt`), which is what the tracking reference buys.
 
 | Row | Limit | tt | slow | fast | From | Run |
 |---|---|---|---|---|---|---|
-| hold_residual (`hold.residual_mv`) | ≤ 40 mV | 15.93 (0 and 70 C) | 11.93 (0 C) | 17.40 (70 C) | extracted core, DAC and `track` schematics | bench `hold` |
+| hold_residual (`hold.residual_mv`) | ≤ 40 mV | 14.77 (0 and 70 C) | 12.16 (0 C) | 16.88 (70 C) | extracted core, DAC and `track` schematics | bench `hold` |
 | near_function (`hold.calibrated_ok`) | 16 pixels, tt | 16 | – | – | extracted core, DAC and `track` schematics | bench `hold`, calibration at 27 C |
-| trim_drift (`dac_drift.drift_na`) | ≤ 0.3 nA | 0.074 | 0.091 | 0.080 | schematic | bench `dac_drift` |
-| track_error (`track.error_pct`) | ≤ 2 % | 0.053 | 0.029 | 0.111 | schematic | bench `track` |
-| track_drift (`track.drift_pct`) | ≤ 0.1 % | 0.033 | 0.025 | 0.050 | schematic | bench `track` |
+| trim_drift (`dac_drift.drift_na`) | ≤ 0.3 nA | 0.096 | 0.105 | 0.109 | schematic | bench `dac_drift` |
+| track_error (`track.error_pct`) | ≤ 2 % | 0.049 | 0.037 | 0.140 | schematic | bench `track` |
+| track_drift (`track.drift_pct`) | ≤ 0.1 % | 0.006 | 0.005 | 0.022 | schematic | bench `track` |
+| track_ratio_mismatch (`track.ratio_pct`, D4) | ±2 %, 3σ of 30 samples | −0.83 to 0.92 (mean 0.04, σ 0.29) | – | – | schematic | bench `track`, 30 mismatch samples |
+| track_drift_cold_mismatch, _hot_mismatch (`track.drift_cold_pct`, `drift_hot_pct`) | ±0.1 %, 3σ of 30 samples | −0.014 to 0.019, −0.030 to 0.019 | – | – | schematic | bench `track`, 30 mismatch samples |
 | track_supply (`track.supply_ua`) | ≤ 0.2 uA, tt | 0.176 | – | – | schematic | bench `track` |
-| track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.5 | 72.9 | 65.6 | schematic | bench `track_loop` |
-| track_start_up (`track_start.settle_us`) | ≤ 150 us | 93.9 | 106.2 | 102.6 | schematic | bench `track_start` |
+| track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.9 | 78.5 | 62.8 | schematic | bench `track_loop` |
+| track_start_up (`track_start.settle_us`) | ≤ 150 us | 71.4 | 120.6 | 49.6 | schematic | bench `track_start` |
+
+With the blind string's own thermal noise, which the noise_track row leaves out as detector noise, the noise
+in the hold mode reads 0.454 and 0.499 mV at tt and fast (`make noise-groups`, `doc/runs/noise-groups.txt`,
+where the noise of each device group is listed; `doc/notes/noise-groups.md`). The hold bench with four mismatch
+samples at fast (`make hold-mismatch`, `doc/runs/hold-mismatch.txt`) ends at 6.12 to 17.50 mV, every pixel
+calibrated, against 16.88 mV on the nominal models. The crossed corners (`make crossed-corners`,
+`doc/runs/crossed-corners.txt`) ran the OTA, comparator, DAC, DAC loop, DAC start-up, trim drift, decisions,
+noise and tracking reference benches at seven more corners, and every row held there. The closest were
+noise_track at 0.482 mV (ff, 1.08 V, 70 C) and track_start_up at 140.7 us (ss with bcs passives).
 
 A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/runs/column-mismatch.txt`
-(design review R3). On the extracted core with every device mismatched, sample 1 ends at 19.17 mV and sample 2
-at 14.15 mV, both with 16 pixels within 40 mV after 6 frames. The crossed corners (`make crossed-corners`,
-`doc/runs/crossed-corners.txt`) ran the OTA, comparator, DAC, DAC loop and decisions benches at seven more
-corners, and every row held. Both records were made with the DAC as it was before its reference drains were
-held at vmid, and neither has been repeated since.
+(design review R3). On the extracted core with every device mismatched, sample 1 ended at 19.17 mV and sample 2
+at 14.15 mV, both with 16 pixels within 40 mV after 6 frames. That record was made with the DAC as it was
+before its reference drains were held at vmid and has not been repeated since.
 
-Wall time in the run of `.ci/run` on 8 cores, each bench at one corner unless said: `column` about 18 minutes
-(three corners side by side), `late_cal` 14.5, `hold` about 10 a corner (calibration, then the reads side by
-side), `supply` 19 for each of its two slots side by side, `decisions` about 6 a corner, `model` about 3 a corner,
-a `comparator` sample about 11 s, a `dac` sample about 8 s, the OpenROAD flow about 8 on two threads, and `ota`,
-`dac_loop`, `dac_loop_track`, `dac_start`, `dac_drift`, `track`, `track_loop`, `track_start`, `noise` and `logic`
-a minute or less each (doc/notes/ci-time.md). The whole run of `.ci/run` on a clean clone of 2026-12-21, on the
-sources that put the supply slots under the trapezoidal rule, took 22.7 minutes, all three configurations SIGNOFF
-PASS.
+Wall time in the run of `.ci/run` on 8 cores, each bench at one corner unless said: `column` about 11 minutes
+(three corners side by side), `late_cal` 15.5, `hold` about 14 a corner (calibration, then the reads side by
+side), `supply` 22 for its two slots side by side, `decisions` about 6.5 a corner, `model` about 3 a corner,
+a `comparator` sample about 11 s, a `dac` sample about 12 s, a `track` sample about 10 s, the OpenROAD flow about
+8 on two threads, and `ota`, `dac_loop`, `dac_loop_track`, `dac_start`, `dac_drift`, `track_loop`,
+`track_start`, `noise`, `noise_track` and `logic` a minute or less each (doc/notes/ci-time.md). The whole run of
+`.ci/run` on a clean clone of 2026-12-21 took 29.2 minutes, all three configurations SIGNOFF PASS, on the
+sources before the documentation of this commit.
 
 ## Layout
 

@@ -32,7 +32,7 @@ reference keeps them valid from 0 to 70 C and over the supply range (section Shu
 | `vdd`, `vss` | supply | 1.08 to 1.32 V | one supply for the analog blocks and the controller |
 | `vmid` | in | vdd/2 | mid-scale reference |
 | `ibias` | in | 200 nA into the pin | OTA bias |
-| `iref` | in | 35.2 nA into the pin | DAC reference, LSB = iref/32 = 1.1 nA |
+| `iref` | in | 70.4 nA into the pin | DAC reference, LSB = iref/64 = 1.1 nA |
 | `in` | analog | at vmid | summing node, the column line from the array |
 | `out` | out | 0.2 V to vdd − 0.2 V | integrator output, to the column's sample-and-hold |
 | `clk` | in | digital | 100 kHz column clock |
@@ -130,22 +130,22 @@ from every decision threshold. Model and transistors find the same codes, and th
 
 | Corner | LSB (nA) | Gain (mV/nA) | Output at zero input (mV) | Comparator offset (mV) |
 |---|---|---|---|---|
-| tt | 1.081 | 24.79 | −0.05 | 0.27 |
-| slow | 1.080 | 22.69 | −0.22 | 0.27 |
-| fast | 1.080 | 27.51 | −0.38 | 0.27 |
+| tt | 1.090 | 24.80 | −0.01 | 0.27 |
+| slow | 1.088 | 22.65 | −0.14 | 0.27 |
+| fast | 1.090 | 27.51 | −0.32 | 0.27 |
 
 ![Calibrated residual of the 16 pixels over substrate temperature, from the model](model-substrate.png)
 
 `doc/model-substrate.png` calibrates the 16 pixels of the channel bench (errors from −30.25 to +29.75 nA, with
 self-heating) for a substrate from 0 to 70 C in 5 C steps. The bench holds the reference current at 1 uA at any
 substrate temperature, so the error hardly moves with it, and every residual stays within ±20 mV at every corner
-(worst 13.45, 11.33 and 14.73 mV in the run of `make datasheet`). A pixel whose error sits close to a decision
+(worst 13.38, 12.57 and 15.24 mV in the run of `make datasheet`). A pixel whose error sits close to a decision
 threshold can land one code apart as the substrate moves, and its line then steps by about one LSB.
 
 ![Residual histogram over random detector errors, from the model](model-histogram.png)
 
 `doc/model-histogram.png` calibrates 100 seeded sets of 16 random errors within ±30 nA at each corner's
-temperature. The worst residuals in the run of `make datasheet` are 13.41, 12.40 and 15.09 mV at tt, slow and
+temperature. The worst residuals in the run of `make datasheet` are 13.54, 12.51 and 15.15 mV at tt, slow and
 fast, all within the stretch goal of ±20 mV. Two mismatch samples of the whole channel on transistors
 (`make column-mismatch`) ended at 19.17 and 14.15 mV. They were run with the DAC as it was before its reference
 drains were held at vmid and have not been repeated since.
@@ -177,10 +177,17 @@ order restores the same codes.
 
 While `load` is high the CTIA is held in reset with `row_en`, `strobe` and `done` low, and `code` follows
 pixel 0's code. At the first clock edge with `load` low, readout frames start at pixel 0 with the loaded codes,
-`round` off and `done` high. There is no settle interval after a load, so the first load after power-up should
-take its full 96 clocks, which is longer than the DAC needs to settle (about 1 ms at the slow corner). A `cal`
-during a load starts a calibration, a `load` during a calibration is ignored until `done`, and `rst_n` clears
-the store.
+`round` off and `done` high. A `cal` during a load starts a calibration, a `load` during a calibration is
+ignored until `done`, and `rst_n` clears the store.
+
+There is no settle interval after a load. After power-up the DAC's trims come within 0.1 nA (2.5 mV at `out`) of
+their settled values in 0.80, 1.00 and 0.65 ms at tt, slow and fast with the tracking reference, and in 0.80,
+0.99 and 0.61 ms with a fixed iref, with the supply, vmid, the bias and V_B rising from zero in 10 us
+(`make dac-settle`, `doc/runs/dac-settle.txt`). At slow that is longer than the 96 clocks of a load (0.96 ms).
+The first integration after a load starts two clocks after `load` falls, 0.98 ms after the load began, so a
+first load that starts once the supply has risen still meets a settled DAC. The hold bench starts it 20 us after
+the end of the ramp. A camera whose supply, references or bias rise more slowly must start the first load
+correspondingly later, or discard the first readout frame after it.
 
 A load clears every limit flag, because no frame-7 decision has been taken on the codes that came in. `limit`
 therefore stays low in the readout frames after a load until the next calibration.
@@ -191,13 +198,17 @@ therefore stays low in the readout frames after a load until the next calibratio
 |---|---|---|---|
 | `vbias` | in | 0.2 V | V_B, from the same source as the array's bias |
 | `blind` | analog | at vbias | to the blind bolometer string, 5.68 MΩ·(1 + α(T − T0)) to ground, 35.2 nA at 27 C |
-| `iref` | out | at vmid | the copy of the blind current, into the DAC's `iref` |
+| `iref` | out | at vmid | twice the blind current, 70.4 nA at 27 C, into the DAC's `iref` |
 | `ibias` | in | the channel's bias line | bias, mirrored from the CTIA's bias diode with no DC current drawn |
 
 A folded-cascode amplifier with a PMOS input pair holds `blind` at `vbias` through a cascoded PMOS source, and a
-matched copy with the same cascode gate sources the same current into `iref`. The cascodes keep both sources'
-drains at the same voltage, so the copy does not follow the DAC's iref node. The block draws 0.18 uA from vdd at
-tt besides the blind string's current.
+copy of two matched units with the same cascode gate sources twice that current into `iref`. The cascodes keep
+both drains at the same voltage, so the copy does not follow the DAC's iref node. Each unit (the source and the
+two copy units) is a PMOS in weak inversion over 6.2 Mohm of rhigh, which drops 0.22 V at tt. The degeneration
+makes each unit's current noise close to the resistor's thermal noise, with little flicker, and divides the
+devices' threshold and width errors by about seven, so the ratio holds in mismatch
+(`doc/notes/track-noise.md`, `doc/notes/track-mismatch.md`). The block draws 0.18 uA from vdd at tt besides the
+blind string's current, the copy's second 35.2 nA included.
 
 ### Hold figures
 
@@ -246,14 +257,19 @@ extracted core. The loop crosses 0 dB near 1.2 MHz with 78 to 83 degrees of marg
 `doc/dac-transfer.png` is the DAC's current into `in` against code with `round` off, and the DNL of each step,
 without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (0.351 LSB, sample 13).
 
-The DAC's NMOS reference (32 units) and the PMOS reference of its fixed source (32 units, fed by a 32-unit NMOS
-leg) each have their drain held at vmid, where the outputs' drains sit, by a differential pair that steers its
-33 nA tail into a 16-unit diode on the gate line. The long units' current follows Vds by 13 to 15 %/V, and the
-gate lines' gate current comes from the pairs, never from the reference current, so the LSB stays at iref/32 and
-the mid-point near zero over temperature and supply (`doc/notes/dac-drift.md`). The two loops are compensated
-for under 2 dB of closed-loop peaking with either the bench's iref or the tracking reference as the source. They
-need about 1 ms to settle after power-up at the slow corner, which sets the settle interval of 96 clocks
-(`doc/notes/dac-settle-interval.md`).
+The DAC's NMOS reference and the PMOS reference of its fixed source have 64 units each, twice the MSB, with
+`iref` at 70.4 nA, so that the noise of the reference path, which every unit in use copies, reaches `in` at half
+the power that a 32-unit reference gave (`doc/notes/noise-groups.md`). Each reference has its drain held at
+vmid, where the outputs' drains sit, by a differential pair that steers its tail into a diode on the gate line:
+16 nA into 10 units on the NMOS line, 38 nA into 16 units on the PMOS line, which a 64-unit NMOS leg feeds. The
+long units' current follows Vds by 13 to 15 %/V, and the gate lines' gate current comes from the pairs, never
+from the reference current, so the LSB stays at iref/64 and the mid-point near zero over temperature and supply
+(`doc/notes/dac-drift.md`). The two loops peak by at most 1.3 dB in closed loop with either the bench's iref or
+the tracking reference as the source, at the three corners and the seven crossed ones. A start-up pair with a
+built-in offset of about 0.2 V steers 28 nA more into the NMOS gate line while iref sits well above vmid after
+power-up, so that the tracking reference's copy stays in saturation (`doc/notes/dac-start-up-track.md`). The
+DAC settles within 0.1 nA about 1 ms after power-up at the slow corner, which sets the settle interval of 96
+clocks (`doc/notes/dac-settle-interval.md`, `make dac-settle`).
 
 ## Controller
 

@@ -25,3 +25,12 @@ What we changed, each giving the same figure for less:
 The run after these changes (30.4 minutes) failed only on a stall of supply slot 1; the run of the next commit
 took 26.5 minutes and failed in the column configuration. The run with the supply slots under the trapezoidal
 rule took 22.7 minutes on a clean clone (2026-12-21), with every configuration SIGNOFF PASS.
+
+With the doubled DAC reference, the degenerated tracking reference, its 30 mismatch samples, the noise bench
+with the tracking reference and the power-up step guard (doc/notes/hold-mismatch-stop.md), the run of
+`.ci/run` on a clean clone took 29.2 minutes of wall time and 189 CPU-minutes (2026-12-21), every configuration
+SIGNOFF PASS. Every core was busy until 22 minutes in. The hold bench started 7.5 to 11 minutes into the run,
+behind the benches of the locked rows, and took about 14 minutes a corner there against 12.3 minutes for its tt
+corner alone on a machine with one other hold run (11.8 minutes on the cells before the change). The supply bench
+took 22 minutes, and the faults 4.1 minutes after the rows. The margin to 30 minutes is small, so a bench that
+grows must give time back elsewhere.
