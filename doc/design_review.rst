@@ -244,6 +244,8 @@ decisions at a rail and within microvolts, kickback, leakage at ff and 70 C, the
 included, the supply budget, and the CPU time of the whole-channel run.
 
 The crossed corners (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, tt at 0 C and at 70 C,
-ss with bcs passives and ff with wcs passives) were run once with the OTA, comparator, DAC, DAC loop and
-decisions benches on the extracted core (``make crossed-corners``, ``doc/runs/crossed-corners.txt``). No block
-failed or missed a row there.
+ss with bcs passives and ff with wcs passives) were run with the OTA, comparator, DAC, DAC loop, DAC start-up,
+trim drift, decisions, noise and tracking reference benches on the extracted core (``make crossed-corners``,
+``doc/runs/crossed-corners.txt``), on the cells with the doubled DAC reference and the degenerated tracking
+reference. No block failed or missed a row there. The closest figures were 0.482 mV of noise with the tracking
+reference (ff, 1.08 V, 70 C) and 140.7 us of the tracking reference's start-up (ss with bcs passives).

@@ -82,41 +82,64 @@ tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32
 | Row | Limit | tt | slow | fast | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt, function (`column.pixels_ok`) | 16 pixels | 16 | 16 | 16 | extracted core, DAC schematic | bench `column` |
-| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.21 | 11.45 | 14.65 | extracted core, DAC schematic | bench `column` |
+| residual (`column.residual_mv`) | ≤ 40 mV (stretch 20) | 13.22 | 11.73 | 14.66 | extracted core, DAC schematic | bench `column` |
 | convergence (`column.frames`) | ≤ 7 frames | 6 | 6 | 6 | extracted core, DAC schematic | bench `column` |
-| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 14.34 | – | – | extracted core, DAC schematic | bench `late_cal` |
-| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.388, of which the controller 0.487 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
-| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.92 | 70.18 | 69.07 | extracted core | bench `ota` |
-| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 80.01 | 82.74 | 78.44 | extracted core | bench `ota` |
-| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | 5.44 (σ 1.68, mean 0.41) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
+| late_cal_residual (own row, S1) | ≤ 40 mV, tt | 12.92 | – | – | extracted core, DAC schematic | bench `late_cal` |
+| supply, supply_stretch (`supply.current_ua`) | ≤ 6 uA (stretch 3), tt | 2.482, of which the controller 0.488 | – | – | extracted core, DAC schematic, controller on standard cells | bench `supply` |
+| ota_gain (`ota.gain_db`) | ≥ 60 dB | 69.91 | 70.17 | 69.04 | extracted core | bench `ota` |
+| ota_phase_margin (`ota.pm_deg`) | ≥ 55 deg | 79.87 | 82.60 | 78.30 | extracted core | bench `ota` |
+| comparator_offset (`comparator.offset_mv`) | ±15 mV, 3σ of 50 samples | −4.62 to 5.44 (mean ± 3σ) | – | – | extracted layout | bench `comparator`, 50 mismatch samples |
 | decisions_count, _wrong, _near (own rows) | ≥ 100, 0, ≥ 1 | 101, 0, 2 | 101, 0, 2 | 101, 0, 2 | extracted core, DAC schematic | bench `decisions` |
 | dac_monotonic (`dac.min_step_lsb`) | ≥ 0 LSB | 0.996 | 0.941 | 0.999 | schematic | bench `dac` |
-| dac_span (`dac.span_na`) | ≥ 30 nA | 33.98 | 34.02 | 33.94 | schematic | bench `dac` |
-| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.081 | 1.080 | 1.080 | schematic | bench `dac` |
-| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.351 (sample 13) | – | – | schematic | bench `dac`, 30 mismatch samples |
-| dac_midpoint (own row, H4) | ±1 LSB | -0.068 | -0.001 | -0.085 | schematic | bench `dac` |
-| dac_loop_peaking (own row) | ≤ 2.3 dB | 1.18 | 1.69 | 1.89 | schematic | bench `dac_loop` |
-| dac_loop_track_peaking (own row) | ≤ 2.3 dB | 1.10 | 1.24 | 1.50 | schematic | bench `dac_loop_track` |
-| dac_start (own row, R2) | ≤ 0.1 nA | 0.004 | 0.068 | 0.000 | schematic | bench `dac_start` |
-| noise (`noise.output_mv`) | ≤ 0.5 mV, tt | 0.488 | – | – | extracted core, DAC schematic | bench `noise` |
-| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.06 | 0.26 | 0.09 | model against extracted core, DAC schematic | bench `model` |
+| dac_span (`dac.span_na`) | ≥ 30 nA | 34.29 | 34.24 | 34.26 | schematic | bench `dac` |
+| dac_lsb (own row, R1) | 0.97 to 1.22 nA | 1.090 | 1.088 | 1.090 | schematic | bench `dac` |
+| dac_dnl (`dac.dnl_lsb`) | ≤ 0.5 LSB, 30 samples | worst 0.288 (sample 14) | – | – | schematic | bench `dac`, 30 mismatch samples |
+| dac_midpoint (own row, H4) | ±1 LSB | −0.044 | 0.029 | −0.074 | schematic | bench `dac` |
+| dac_loop_peaking (own row) | ≤ 2.3 dB | 0.94 | 1.22 | 1.23 | schematic | bench `dac_loop` |
+| dac_loop_track_peaking (own row) | ≤ 2.3 dB | 0.64 | 0.84 | 0.93 | schematic | bench `dac_loop_track` |
+| dac_start (own row, R2) | ≤ 0.1 nA | 0.006 | 0.048 | 0.000 | schematic | bench `dac_start` |
+| noise (`noise.output_mv`), noise_corners (own row) | ≤ 0.5 mV (the specification's at tt) | 0.413 | 0.404 | 0.427 | extracted core, DAC schematic, an estimate from .noise | bench `noise` |
+| noise_track (own row) | ≤ 0.5 mV | 0.441 | 0.419 | 0.483 | extracted core, DAC and `track` schematics, an estimate from .noise | bench `noise_track` |
+| model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.05 | 0.21 | 0.05 | model against extracted core, DAC schematic | bench `model` |
 | logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
 | logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
 | flow_violations (`flow.violations`) | 0 | 0 | – | – | routed controller | bench `flow` |
-| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 2997.58 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
+| flow_setup_slack (`flow.setup_slack_ns`) | ≥ 0 ns | 2997.6 (slow) | – | – | routed controller, 5 % derate | bench `flow` |
 | flow_hold_slack (`flow.hold_slack_ns`) | ≥ 0 ns | 0.106 (fast) | – | – | routed controller, 5 % derate | bench `flow` |
 
 ## Supply current
 
-The channel draws 2.39 uA from a 1.2 V supply at the typical corner, averaged over the first two slots of
+The channel draws 2.48 uA from a 1.2 V supply at the typical corner, averaged over the first two slots of
 frame 1 with the controller synthesised onto the kit's standard cells and simulated as transistors beside the
-analog blocks. The controller's share is 0.49 uA, and the analog blocks draw 1.90 uA (OTA branches
-and bias legs, the DAC's references, sense pairs and fixed source, comparator and drivers). Bench bolometer and
+analog blocks. The controller's share is 0.49 uA, and the analog blocks draw 1.99 uA (OTA branches
+and bias legs, the DAC's references, sense pairs, start-up pair and fixed source, comparator and drivers). Bench bolometer and
 reference currents are not included, and neither is the tracking reference, which draws 0.18 uA besides its
 blind string's current in the shutterless mode. Each slot starts from the channel's operating point with the
 controller in the state that Icarus finds on its gate netlist at that point of the schedule
 (`doc/notes/supply-transistor-controller.md`), because a run of its 10,400 devices from power-up would take
 over an hour.
+
+## Noise
+
+The integrator's output noise over one 100 us integration, detector noise excluded, is an estimate from .noise,
+because ngspice has no periodic noise analysis. The noise benches close the CTIA's loop at DC with a bench-only
+element, weight the current noise at `in` by |sin(πfT)/(πf·Cint)|² from 0.1 Hz, add the sampled reset noise
+from a run in reset, and take the worse end code (63 in every run here). `noise` takes the DAC's iref from the
+bench, and `noise_track` from the tracking reference with its blind string noiseless.
+
+| Reference of the DAC | tt | slow | fast | crossed corners, worst | Run |
+|---|---|---|---|---|---|
+| bench iref (rows noise at tt, noise_corners) | 0.413 | 0.404 | 0.427 | 0.427 (ff, 1.08 V, 70 C) | benches `noise`; `make crossed-corners` |
+| tracking reference (row noise_track) | 0.441 | 0.419 | 0.483 | 0.482 (ff, 1.08 V, 70 C) | bench `noise_track`; `make crossed-corners` |
+| tracking reference, blind string with its thermal noise | 0.454 | – | 0.499 | – | `make noise-groups` |
+
+Every figure is in mV rms at `out`, and the limit is 0.5 mV. The bit units, the fixed source, the CTIA and the
+reset term alone come to 0.337 mV at tt, and the DAC's reference path (64-unit NMOS reference, leg and PMOS
+reference) adds 0.225 mV. The tracking reference adds 0.158 mV at tt and 0.204 mV at fast, and the blind
+string's thermal noise 0.106 and 0.127 mV more. The string is modelled without 1/f noise, which a real string
+of bolometers has. Its noise and the tracking reference's low-frequency noise are common to every pixel of the
+column, so they show as column stripes rather than as pixel noise. The noise of each device group at tt and
+fast is in `doc/runs/noise-groups.txt` and `doc/notes/noise-groups.md`.
 
 ## Calibration over substrate temperature and detector errors
 
@@ -157,7 +180,7 @@ mode the codes are found once at 27 C behind a uniform source, read out through 
 the chip, and loaded back at every power-up. The array is then biased from a fixed V_B = I_B·R_ref(T0) = 0.2 V,
 so each detector error scales with R(T0)/R(T) as the die and the array's substrate warm, 9.4 % at 70 C and −5.1 %
 at 0 C. The DAC's reference comes from the tracking reference `track`, which holds a blind bolometer string
-(thermally shorted to the die) at V_B and copies its current, V_B/R_blind(T), into `iref`. The trims then scale
+(thermally shorted to the die) at V_B and delivers twice its current, 2·V_B/R_blind(T), into `iref`. The trims then scale
 with the errors, so a code found at 27 C trims the same fraction at any temperature.
 
 ### Code port
@@ -214,14 +237,21 @@ blind string's current, the copy's second 35.2 nA included.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| hold_residual (`hold.residual_mv`) | ≤ 40 mV | 15.93 (0 and 70 C) | 11.93 (0 C) | 17.40 (70 C) | extracted core, DAC and `track` schematics |
+| hold_residual (`hold.residual_mv`) | ≤ 40 mV | 14.77 (0 and 70 C) | 12.16 (0 C) | 16.88 (70 C) | extracted core, DAC and `track` schematics |
 | near_function (`hold.calibrated_ok`) | 16 pixels, tt | 16 | – | – | extracted core, DAC and `track` schematics |
-| trim_drift (`dac_drift.drift_na`) | ≤ 0.3 nA | 0.074 | 0.091 | 0.080 | schematic |
-| track_error (`track.error_pct`) | ≤ 2 % | 0.053 | 0.029 | 0.111 | schematic |
-| track_drift (`track.drift_pct`) | ≤ 0.1 % | 0.033 | 0.025 | 0.050 | schematic |
+| trim_drift (`dac_drift.drift_na`) | ≤ 0.3 nA | 0.096 | 0.105 | 0.109 | schematic |
+| track_error (`track.error_pct`) | ≤ 2 % | 0.049 | 0.037 | 0.140 | schematic |
+| track_drift (`track.drift_pct`) | ≤ 0.1 % | 0.006 | 0.005 | 0.022 | schematic |
+| track_ratio_mismatch (`track.ratio_pct`) | ±2 %, 3σ of 30 samples | −0.83 to 0.92 (mean 0.04, σ 0.29) | – | – | schematic |
+| track_drift_cold_mismatch (`track.drift_cold_pct`) | ±0.1 %, 3σ of 30 samples | −0.014 to 0.019 | – | – | schematic |
+| track_drift_hot_mismatch (`track.drift_hot_pct`) | ±0.1 %, 3σ of 30 samples | −0.030 to 0.019 | – | – | schematic |
 | track_supply (`track.supply_ua`) | ≤ 0.2 uA, tt | 0.176 | – | – | schematic |
-| track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.5 | 72.9 | 65.6 | schematic |
-| track_start_up (`track_start.settle_us`) | ≤ 150 us | 93.9 | 106.2 | 102.6 | schematic |
+| track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.9 | 78.5 | 62.8 | schematic |
+| track_start_up (`track_start.settle_us`) | ≤ 150 us | 71.4 | 120.6 | 49.6 | schematic |
+| noise_track (`noise_track.output_mv`) | ≤ 0.5 mV | 0.441 | 0.419 | 0.483 | extracted core, DAC and `track` schematics |
+
+The mismatch rows take 30 fixed-seed samples at tt, each drawn once and run at 0, 27 and 70 C, and give the mean
+± 3σ of the signed ratio error at 27 C and of its change to each end.
 
 The hold bench calibrates the 16 pixels of `benches/pixels_near.spice`, each within 0.1 nA of a decision
 threshold so that each starts about half an LSB from its code, at 27 C with the corner's process and supply. It
@@ -231,8 +261,14 @@ that frame. The trim drift row compares the DAC's trims with the tracking refere
 R_blind(T)/R_blind(T0), between 27 C and the corner's temperature and supply ends.
 
 The same hold bench with the bench's fixed iref in place of the tracking reference (`make hold-bench-iref`,
-`doc/runs/hold-bench-iref.txt`) ends at 64.9 mV at tt (70 C; 39.4 mV at 0 C), 38.4 mV at slow (0 C) and 73.4 mV at
-fast (70 C), against 15.9, 11.9 and 17.4 mV with the tracking reference.
+`doc/runs/hold-bench-iref.txt`) ends at 58.8 mV at tt (70 C; 46.3 mV at 0 C), 43.5 mV at slow (0 C) and 65.6 mV at
+fast (70 C), against 14.8, 12.2 and 16.9 mV with the tracking reference.
+
+With four mismatch samples at fast, every device of the channel drawn, the hold bench calibrates all 16 pixels
+in every sample and ends at 6.12, 6.28, 17.50 and 8.71 mV at 70 C, against 16.88 mV on the nominal models
+(`make hold-mismatch`, `doc/runs/hold-mismatch.txt`). Those runs once stopped on 'timestep too small' just after
+the supply ramp, where the CTIA's output mirror turns back on in one long step, and the benches that ramp the
+supply now keep the steps short there (`doc/notes/hold-mismatch-stop.md`).
 
 ![Held codes over die temperature, with and without the tracking reference, from the model](model-hold.png)
 
@@ -240,10 +276,11 @@ fast (70 C), against 15.9, 11.9 and 17.4 mV with the tracking reference.
 bias and loaded back through the code port, and one readout frame is read at each die temperature from 0 to 70 C,
 with block parameters from runs at 0, 27 and 70 C. Each curve is the worst pixel of the near-threshold set and of
 100 seeded random sets within ±30 nA. With the bench's fixed iref the trims stay put while every error scales by
-R(T0)/R(T), so the worst residual leaves the ±40 mV window below 4 to 11 C and above 42 to 47 C, and reaches
-93 mV at fast and 70 C. With the tracking reference the worst residual stays between 11 and 18 mV at every corner
-and temperature (17.6 mV at fast and 70 C, run of `make hold-sweep`, `doc/runs/hold-sweep.txt`). At tt the
-transistor hold bench and the model agree to within 0.03 mV (12.67 and 14.70 mV at 0 and 70 C).
+R(T0)/R(T), so the worst residual leaves the ±40 mV window below 4.5 to 11 C and above 42 to 47.5 C, and
+reaches 92 mV at fast and 70 C. With the tracking reference the worst residual stays between 12 and 18 mV at
+every corner and temperature (17.6 mV at fast and 70 C, run of `make hold-sweep`, `doc/runs/hold-sweep.txt`). At
+tt the transistor hold bench and the model agree to within 0.05 mV (12.91 and 14.77 mV on transistors, 12.96 and
+14.74 mV on the model, at 0 and 70 C).
 
 ## Loop gain and DAC
 
