@@ -142,3 +142,42 @@ def test_group_table_puts_the_largest_first(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[2].split()[1:3] == ["bit", "units"]
     assert lines[3].split()[1:] == ["leg", "0.1000", "0.1000"]
+
+
+# the capacitance comes from the run
+
+def integrator_runs(folder, cint, density):
+    """Raw files of the noise bench for an ideal integrator of white current on cint, with no reset noise."""
+    frequency = band()
+    transimpedance = 1 / (2 * np.pi * frequency * cint)
+    for code in (0, 63):
+        columns = {"frequency": frequency, "inoise_spectrum": np.full(201, density),
+                   "onoise_spectrum": density * transimpedance,
+                   "onoise_n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos": density * transimpedance,
+                   "onoise_n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos_idid": density * transimpedance}
+        write(folder / f"noise_code{code}.raw", list(columns), np.column_stack(list(columns.values())),
+              plotname="Noise Spectral Density Curves")
+        write(folder / f"reset_code{code}.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+              np.column_stack([frequency, np.zeros(201), np.zeros(201)]), plotname="Noise Spectral Density Curves")
+
+
+def printed(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_integrator_off_4_pf_gives_its_own_closed_form(tmp_path, monkeypatch, capsys):
+    cint, density = 3.6e-12, 0.2e-12
+    integrator_runs(tmp_path, cint, density)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    noise.main()
+    expected = np.sqrt(density**2 * T / (2 * cint**2))
+    assert printed(capsys.readouterr().out)["output_mv"] * 1e-3 == pytest.approx(expected, rel=0.01)
+
+
+def test_bench_prints_the_capacitance_it_uses(tmp_path, monkeypatch, capsys):
+    integrator_runs(tmp_path, 4.4e-12, 0.2e-12)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    noise.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["cint_code0_pf"] == pytest.approx(4.4, rel=1e-3)
+    assert figures["cint_code63_pf"] == pytest.approx(4.4, rel=1e-3)
