@@ -54,7 +54,8 @@ column-mismatch: deps rtl layout
 	  exit $$status; \
 	) > doc/runs/column-mismatch.txt 2>&1; status=$$?; cat doc/runs/column-mismatch.txt; exit $$status
 
-# the block benches once at the crossings of corners/crossed.toml, too many corners for CI
+# the block benches once at the crossings of corners/crossed.toml, too many corners for CI; a row that misses at
+# any of them makes the target exit non-zero after writing its record
 CROSSED := ss_1v08_70c,ff_1v08_70c,ff_1v32_0c,tt_1v2_0c,tt_1v2_70c,ss_bcs_passives,ff_wcs_passives
 CROSSED_BENCHES := ota comparator dac dac_loop dac_loop_track dac_start dac_drift decisions noise noise_track track track_loop track_start
 crossed-corners: deps rtl layout
@@ -73,6 +74,7 @@ dac-settle: deps
 	} > doc/runs/dac-settle.txt 2>&1; status=$$?; cat doc/runs/dac-settle.txt; exit $$status
 
 # integrator noise by device group at tt and fast, with either reference, and with the blind string's own noise
+# (a row that misses makes the target exit non-zero after writing its record)
 noise-groups: deps rtl layout
 	@mkdir -p doc/runs
 	( echo "# make noise-groups: signoff sim of the noise and noise_track benches at tt and fast, nominal (no mismatch)"; \

@@ -3,8 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work began. The reviewers had the specification and the
 plan only, worked concrete cases through it by hand, and reported faults that they could show. A second reading
-of the plan added two more cases (S1 and S2). Closing the corners and drawing the core showed three more (C1 to
-C3), which a review could have found earlier. The shutterless hold mode was reviewed in the same way before it
+of the plan added two more cases (S1 and S2). Closing the corners and drawing the core showed four more (C1 to
+C4), which a review could have found earlier. The shutterless hold mode was reviewed in the same way before it
 was built (H1 to H6), and so was the plan for drawing the DAC, the tracking reference and the column cell (D1
 to D4). The table keeps each failing case, its severity, the fix taken and
 the test or run that covers it now. "Pending" means that the covering part is not built yet and stands in
@@ -143,6 +143,12 @@ the test or run that covers it now. "Pending" means that the covering part is no
        the vdd rail and both crossings twisted about the centre line. The extracted offset is +0.26 mV.
      - Row ``comparator_offset`` on the extracted netlist, 50 samples, in ``signoff/comparator.toml`` and
        ``signoff/column.toml``. ``doc/notes/comparator-layout-coupling.md``.
+   * - C4
+     - The noise estimate used a fixed 4 pF, but Cint is 4.42 pF at slow and 3.62 pF at fast, so figures
+       were 10 % off.
+     - moderate
+     - Cint read from each run's transimpedance.
+     - ``tests/test_noise.py``. noise_track pending at fast.
    * - H1
      - Codes found at ff and 27 C and read at ff and 70 C: with the first targets for each drift the hold
        budget sums to 48 mV against 40 mV, because terms were left out.
@@ -210,8 +216,8 @@ the test or run that covers it now. "Pending" means that the covering part is no
        own configuration judges the per-unit netlist.
      - Pending: the DAC is not drawn yet (``signoff/pending``, ``drawn_channel``).
    * - D3
-     - The noise plan left out the tracking reference. With it as the DAC's source the channel read 0.604 mV at
-       tt and 0.666 mV at fast, and 0.488 and 0.516 mV with the bench's iref (noise benches on the cells of
+     - The noise plan left out the tracking reference. With it as the DAC's source the channel read 0.601 mV at
+       tt and 0.735 mV at fast, and 0.486 and 0.569 mV with the bench's iref (noise benches on the cells of
        that time). A filter on the DAC's gate lines fails on their gate current, and a lower gm/I needs about
        1 mm of gate a unit.
      - serious
@@ -247,5 +253,6 @@ The crossed corners (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V 
 ss with bcs passives and ff with wcs passives) were run with the OTA, comparator, DAC, DAC loop, DAC start-up,
 trim drift, decisions, noise and tracking reference benches on the extracted core (``make crossed-corners``,
 ``doc/runs/crossed-corners.txt``), on the cells with the doubled DAC reference and the degenerated tracking
-reference. No block failed or missed a row there. The closest figures were 0.482 mV of noise with the tracking
-reference (ff, 1.08 V, 70 C) and 140.7 us of the tracking reference's start-up (ss with bcs passives).
+reference. Every row held there but noise_track, at 0.531 mV with the tracking reference (ff, 1.08 V, 70 C). The
+closest of the others were 0.471 mV of noise with the bench's iref at the same corner and 140.7 us of the
+tracking reference's start-up (ss with bcs passives).

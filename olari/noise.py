@@ -1,7 +1,7 @@
 """Integrator output noise over one integration, from .noise spectra.
 
 ngspice has no periodic noise analysis, so this is an estimate: the input-referred current noise at `in`
-is weighted by the transfer of a reset integrator, and the sampled reset noise is added.
+is weighted by the transfer of a reset integrator on the run's own Cint, and the sampled reset noise is added.
 """
 
 import os
@@ -13,7 +13,12 @@ import numpy as np
 from . import post, rawfile
 
 PERIOD = 100e-6
-CINT = 4e-12
+
+# Cint is read from |out/in| well inside the loop's bandwidth and far above the bench's DC closure, and the
+# transfer must be an integrator's over a decade either side of that point
+CINT_FREQUENCY = 1e3
+CINT_BAND = (1e2, 1e4)
+CINT_FLATNESS = 0.01
 
 # device groups of the breakdown, first match wins, on ngspice's hierarchical device names
 GROUPS = (
@@ -36,13 +41,13 @@ OTHER = "other"
 SUM_TOLERANCE = 0.02
 
 
-def current_weight(frequency, period=PERIOD, cint=CINT):
+def current_weight(frequency, cint, period=PERIOD):
     """|sin(pi f T) / (pi f Cint)|^2, in V^2 per A^2: what a current at frequency f leaves on Cint after T."""
     frequency = np.asarray(frequency, dtype=float)
     return (period * np.sinc(frequency * period) / cint) ** 2
 
 
-def integrated_current_noise(frequency, density, period=PERIOD, cint=CINT):
+def integrated_current_noise(frequency, density, cint, period=PERIOD):
     """RMS output voltage from a one-sided current noise density (A/rtHz) integrated for one period.
 
     The weight ripples with a period of 1/T, which a simulator's log grid does not resolve. So the density is
@@ -56,11 +61,32 @@ def integrated_current_noise(frequency, density, period=PERIOD, cint=CINT):
 
     top = min(knee, frequency[-1])
     low = np.union1d(np.geomspace(frequency[frequency > 0][0], top, 4001), np.linspace(frequency[0], top, 20001))
-    total = np.trapezoid(power(low) * current_weight(low, period, cint), low)
+    total = np.trapezoid(power(low) * current_weight(low, cint, period), low)
     high = np.concatenate([[knee], frequency[frequency > knee]]) if frequency[-1] > knee else np.array([])
     if len(high) > 1:
         total += np.trapezoid(power(high) / (2 * (np.pi * high * cint) ** 2), high)
     return float(np.sqrt(total))
+
+
+def integrating_capacitance(frequency, total, output):
+    """Cint from the transimpedance of an integrating run, 1/(2 pi f |out/in|) at CINT_FREQUENCY."""
+    frequency, total = _checked(frequency, total)
+    output = np.abs(np.asarray(output, dtype=float))
+    if output.shape != frequency.shape:
+        raise ValueError("need one output density for each frequency")
+    if frequency[0] > CINT_BAND[0] or frequency[-1] < CINT_BAND[1]:
+        raise ValueError(f"the spectrum does not cover {CINT_BAND[0]:g} to {CINT_BAND[1]:g} Hz, where Cint is read")
+    capacitance = total / (2 * np.pi * frequency * np.where(output > 0, output, np.nan))
+
+    def at(point):
+        return float(np.exp(np.interp(np.log(point), np.log(np.maximum(frequency, 1e-300)), np.log(capacitance))))
+
+    cint = at(CINT_FREQUENCY)
+    ends = [at(point) for point in CINT_BAND]
+    if not np.isfinite(cint) or cint <= 0 or any(not abs(end / cint - 1) <= CINT_FLATNESS for end in ends):
+        raise ValueError(f"|out/in| is not an integrator's from {CINT_BAND[0]:g} to {CINT_BAND[1]:g} Hz "
+                         f"(Cint {ends[0] * 1e12:.4g}, {cint * 1e12:.4g} and {ends[1] * 1e12:.4g} pF)")
+    return cint
 
 
 def total_rms(frequency, density):
@@ -87,7 +113,7 @@ def spectrum(path, vector):
 
 
 def device_spectra(path):
-    """Frequency, the total input-referred current density and each device's own density, referred to `in`.
+    """Frequency, the total input-referred current density, Cint and each device's own density, referred to `in`.
 
     ngspice keeps a vector onoise_DEVICE for each device when the analysis is given points per summary, and
     one onoise_DEVICE_GENERATOR for each of its noise generators. A device's total is the vector whose name
@@ -103,7 +129,11 @@ def device_spectra(path):
     devices = [name for name in names if any(other.startswith(name + "_") for other in names)]
     if not devices:
         raise ValueError(f"{path}: no device spectra; the noise analysis needs points per summary")
-    return frequency, total, {name: np.abs(plot["onoise_" + name].real) / gain for name in devices}
+    try:
+        cint = integrating_capacitance(frequency, total, output)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return frequency, total, cint, {name: np.abs(plot["onoise_" + name].real) / gain for name in devices}
 
 
 def group_of(device):
@@ -113,13 +143,13 @@ def group_of(device):
     return OTHER
 
 
-def group_noise(frequency, total, devices):
+def group_noise(frequency, total, cint, devices):
     """RMS over one integration for each device group; the groups add in power to the total."""
     power = {}
     for device, density in devices.items():
         group = group_of(device)
-        power[group] = power.get(group, 0.0) + integrated_current_noise(frequency, density) ** 2
-    whole = integrated_current_noise(frequency, total) ** 2
+        power[group] = power.get(group, 0.0) + integrated_current_noise(frequency, density, cint) ** 2
+    whole = integrated_current_noise(frequency, total, cint) ** 2
     if abs(sum(power.values()) / whole - 1) > SUM_TOLERANCE:
         raise ValueError(f"the device terms add up to {np.sqrt(sum(power.values())) * 1e3:.4g} mV, "
                          f"the total is {np.sqrt(whole) * 1e3:.4g} mV")
@@ -140,12 +170,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     results, groups = {}, {}
     for code in (0, 63):
-        frequency, density, devices = device_spectra(folder / f"noise_code{code}.raw")
-        integrating = integrated_current_noise(frequency, density)
-        groups[code] = group_noise(frequency, density, devices)
+        frequency, density, cint, devices = device_spectra(folder / f"noise_code{code}.raw")
+        integrating = integrated_current_noise(frequency, density, cint)
+        groups[code] = group_noise(frequency, density, cint, devices)
         frequency, density = spectrum(folder / f"reset_code{code}.raw", "onoise_spectrum")
         sampled = total_rms(frequency, density)
         results[code] = np.hypot(integrating, sampled)
+        print(f"cint_code{code}_pf = {cint * 1e12:.4g}")
         print(f"integrating_code{code}_mv = {integrating * 1e3:.4g}")
         print(f"reset_code{code}_mv = {sampled * 1e3:.4g}")
     print_groups(groups)

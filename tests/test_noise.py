@@ -14,20 +14,20 @@ def band():
 def test_white_current_noise_matches_the_closed_form():
     density = 0.2e-12  # A/rtHz
     expected = np.sqrt(density**2 * T / 2) / C
-    assert noise.integrated_current_noise(band(), np.full(201, density)) == pytest.approx(expected, rel=0.01)
+    assert noise.integrated_current_noise(band(), np.full(201, density), C) == pytest.approx(expected, rel=0.01)
 
 
 def test_double_period_gives_root_two():
     density = np.full(201, 1e-13)
-    once = noise.integrated_current_noise(band(), density, period=T)
-    twice = noise.integrated_current_noise(band(), density, period=2 * T)
+    once = noise.integrated_current_noise(band(), density, C, period=T)
+    twice = noise.integrated_current_noise(band(), density, C, period=2 * T)
     assert twice / once == pytest.approx(np.sqrt(2), rel=0.01)
 
 
 def test_weight_is_the_squared_charge_transfer():
-    assert noise.current_weight(0.0) == pytest.approx((T / C) ** 2)
-    assert noise.current_weight(1 / T) == pytest.approx(0.0, abs=1e-6 * (T / C) ** 2)
-    assert noise.current_weight(0.5 / T) == pytest.approx((1 / (np.pi * 0.5 / T * C)) ** 2)
+    assert noise.current_weight(0.0, C) == pytest.approx((T / C) ** 2)
+    assert noise.current_weight(1 / T, C) == pytest.approx(0.0, abs=1e-6 * (T / C) ** 2)
+    assert noise.current_weight(0.5 / T, C) == pytest.approx((1 / (np.pi * 0.5 / T * C)) ** 2)
 
 
 def test_total_rms_of_white_voltage():
@@ -44,7 +44,7 @@ def test_nan_density_fails():
     density = np.ones(201)
     density[5] = np.nan
     with pytest.raises(ValueError, match="finite"):
-        noise.integrated_current_noise(band(), density)
+        noise.integrated_current_noise(band(), density, C)
 
 
 def test_spectrum_from_raw(tmp_path):
@@ -68,8 +68,8 @@ def test_pink_noise_matches_a_dense_sum():
     frequency = np.logspace(-1, 9, 201)
     density = 1e-13 * np.sqrt(1e3 / frequency)
     low, high = np.geomspace(1e-1, 1e3, 200_001), np.linspace(1e3, 1e7, 4_000_001)
-    reference = np.sqrt(sum(np.trapezoid(1e-26 * 1e3 / part * noise.current_weight(part), part) for part in (low, high)))
-    assert noise.integrated_current_noise(frequency, density) == pytest.approx(reference, rel=0.02)
+    reference = np.sqrt(sum(np.trapezoid(1e-26 * 1e3 / part * noise.current_weight(part, C), part) for part in (low, high)))
+    assert noise.integrated_current_noise(frequency, density, C) == pytest.approx(reference, rel=0.02)
 
 
 # breakdown by device group
@@ -91,10 +91,11 @@ def device_raw(path, reference=1.0, bits=2.0, extra_total=0.0):
 
 def test_device_spectra_are_referred_to_the_input(tmp_path):
     device_raw(tmp_path / "noise.raw")
-    _, total, devices = noise.device_spectra(tmp_path / "noise.raw")
+    _, total, cint, devices = noise.device_spectra(tmp_path / "noise.raw")
     assert sorted(devices) == ["n.xcolumn.xdac.xref.xm1.nsg13_lv_nmos", "n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos"]
     assert devices["n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos"][10] == pytest.approx(2e-13)
     assert total[0] == pytest.approx(np.sqrt(5) * 1e-13)
+    assert cint == pytest.approx(C)
 
 
 def test_groups_add_in_power(tmp_path):
@@ -102,7 +103,7 @@ def test_groups_add_in_power(tmp_path):
     groups = noise.group_noise(*noise.device_spectra(tmp_path / "noise.raw"))
     assert set(groups) == {"NMOS reference", "bit units"}
     assert groups["bit units"] / groups["NMOS reference"] == pytest.approx(2.0)
-    whole = noise.integrated_current_noise(frequency, np.full(201, np.sqrt(5) * 1e-13))
+    whole = noise.integrated_current_noise(frequency, np.full(201, np.sqrt(5) * 1e-13), C)
     assert np.hypot(groups["bit units"], groups["NMOS reference"]) == pytest.approx(whole)
 
 
@@ -181,3 +182,21 @@ def test_bench_prints_the_capacitance_it_uses(tmp_path, monkeypatch, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["cint_code0_pf"] == pytest.approx(4.4, rel=1e-3)
     assert figures["cint_code63_pf"] == pytest.approx(4.4, rel=1e-3)
+
+
+def test_transfer_that_is_not_an_integrator_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    frequency = band()
+    output = 1e-13 / (2 * np.pi * np.hypot(frequency, 3e3) * C)  # flat below 3 kHz, as a loop that leaks
+    columns = {"frequency": frequency, "inoise_spectrum": np.full(201, 1e-13), "onoise_spectrum": output,
+               "onoise_n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos": output,
+               "onoise_n.xcolumn.xdac.xu5.xm1.nsg13_lv_nmos_idid": output}
+    write(path, list(columns), np.column_stack(list(columns.values())), plotname="Noise Spectral Density Curves")
+    with pytest.raises(ValueError, match="not an integrator"):
+        noise.device_spectra(path)
+
+
+def test_spectrum_that_misses_the_cint_band_fails():
+    frequency = np.logspace(4, 9, 101)
+    with pytest.raises(ValueError, match="does not cover"):
+        noise.integrating_capacitance(frequency, np.full(101, 1e-13), 1e-13 / (2 * np.pi * frequency * C))

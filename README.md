@@ -62,8 +62,8 @@ reference stay schematics.
 | dac_loop_peaking (own row) | ≤ 2.3 dB | 0.94 | 1.22 | 1.23 | schematic | bench `dac_loop` |
 | dac_loop_track_peaking (own row) | ≤ 2.3 dB | 0.64 | 0.84 | 0.93 | schematic | bench `dac_loop_track` |
 | dac_start (own row, R2) | ≤ 0.1 nA | 0.006 | 0.048 | 0.000 | schematic | bench `dac_start` |
-| noise (`noise.output_mv`), noise_corners (own row) | ≤ 0.5 mV (the specification's at tt) | 0.413 | 0.404 | 0.427 | extracted core, DAC schematic | bench `noise` |
-| noise_track (own row, D3) | ≤ 0.5 mV | 0.441 | 0.419 | 0.483 | extracted core, DAC and `track` schematics | bench `noise_track` |
+| noise (`noise.output_mv`), noise_corners (own row) | ≤ 0.5 mV (the specification's at tt) | 0.411 | 0.366 | 0.471 | extracted core, DAC schematic | bench `noise` |
+| noise_track (own row, D3) | ≤ 0.5 mV | 0.439 | 0.379 | 0.533 (fails, pending) | extracted core, DAC and `track` schematics | bench `noise_track` |
 | model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.05 | 0.21 | 0.05 | model against extracted core, DAC schematic | bench `model` |
 | logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
 | logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
@@ -89,13 +89,14 @@ the tracking reference ends at 58.8, 43.5 and 65.6 mV at tt, slow and fast (`mak
 | track_start_up (`track_start.settle_us`) | ≤ 150 us | 71.4 | 120.6 | 49.6 | schematic | bench `track_start` |
 
 With the blind string's own thermal noise, which the noise_track row leaves out as detector noise, the noise
-in the hold mode reads 0.454 and 0.499 mV at tt and fast (`make noise-groups`, `doc/runs/noise-groups.txt`,
+in the hold mode reads 0.451 and 0.551 mV at tt and fast (`make noise-groups`, `doc/runs/noise-groups.txt`,
 where the noise of each device group is listed; `doc/notes/noise-groups.md`). The hold bench with four mismatch
 samples at fast (`make hold-mismatch`, `doc/runs/hold-mismatch.txt`) ends at 6.12 to 17.50 mV, every pixel
 calibrated, against 16.88 mV on the nominal models. The crossed corners (`make crossed-corners`,
 `doc/runs/crossed-corners.txt`) ran the OTA, comparator, DAC, DAC loop, DAC start-up, trim drift, decisions,
-noise and tracking reference benches at seven more corners, and every row held there. The closest were
-noise_track at 0.482 mV (ff, 1.08 V, 70 C) and track_start_up at 140.7 us (ss with bcs passives).
+noise and tracking reference benches at seven more corners. Every row held there but noise_track, which reads
+0.531 mV at ff, 1.08 V, 70 C. The closest of the others were noise_corners at 0.471 mV (same corner) and
+track_start_up at 140.7 us (ss with bcs passives).
 
 A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/runs/column-mismatch.txt`
 (design review R3). On the extracted core with every device mismatched, sample 1 ended at 19.17 mV and sample 2
@@ -208,7 +209,7 @@ listed in `signoff/pending`, which `signoff run` prints.
 | `dac_start` | `benches/dac_start.sp` | `start_error_na`: the trim of frame 1's first trial after power-up against its settled value |
 | `dac_drift` | `benches/dac_drift.sp`, `olari/drift.py` | `drift_na`: code sweeps with the tracking reference at 27 C and at the corner's temperature and supply ends |
 | `track`, `track_loop`, `track_start` | `benches/track.sp`, `olari/track.py`, `benches/track_loop.sp`, `benches/track_start.sp` | `error_pct`, `drift_pct`, `supply_ua` at 0, 27 and 70 C, and the signed `ratio_pct`, `drift_cold_pct`, `drift_hot_pct` for the mismatch rows; `pm_deg` of its loop; `settle_us` from power-up |
-| `noise`, `noise_track` | `benches/noise.sp`, `benches/noise_track.sp`, `benches/noise_channel.spice` | `output_mv` at both end codes with the bench's iref and with the tracking reference (blind string noiseless), an estimate from .noise, and the share of each device group |
+| `noise`, `noise_track` | `benches/noise.sp`, `benches/noise_track.sp`, `benches/noise_channel.spice` | `output_mv` at both end codes with the bench's iref and with the tracking reference (blind string noiseless), an estimate from .noise on the Cint read from each run (`cint_code0_pf`, `cint_code63_pf`), and the share of each device group |
 | `dac_settle`, `dac_settle_track` | `benches/dac_settle.sp`, `benches/dac_settle_track.sp` | `settle_us`: when the trims at both end codes stay within 0.1 nA after power-up, with either reference (no row; `make dac-settle`) |
 
 `signoff/ctia.toml` and `signoff/comparator.toml` are the configurations of the drawn cells (kind analog). They

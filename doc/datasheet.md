@@ -98,8 +98,8 @@ tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32
 | dac_loop_peaking (own row) | ≤ 2.3 dB | 0.94 | 1.22 | 1.23 | schematic | bench `dac_loop` |
 | dac_loop_track_peaking (own row) | ≤ 2.3 dB | 0.64 | 0.84 | 0.93 | schematic | bench `dac_loop_track` |
 | dac_start (own row, R2) | ≤ 0.1 nA | 0.006 | 0.048 | 0.000 | schematic | bench `dac_start` |
-| noise (`noise.output_mv`), noise_corners (own row) | ≤ 0.5 mV (the specification's at tt) | 0.413 | 0.404 | 0.427 | extracted core, DAC schematic, an estimate from .noise | bench `noise` |
-| noise_track (own row) | ≤ 0.5 mV | 0.441 | 0.419 | 0.483 | extracted core, DAC and `track` schematics, an estimate from .noise | bench `noise_track` |
+| noise (`noise.output_mv`), noise_corners (own row) | ≤ 0.5 mV (the specification's at tt) | 0.411 | 0.366 | 0.471 | extracted core, DAC schematic, an estimate from .noise | bench `noise` |
+| noise_track (own row) | ≤ 0.5 mV | 0.439 | 0.379 | 0.533 (fails) | extracted core, DAC and `track` schematics, an estimate from .noise | bench `noise_track` |
 | model_agreement (`model.agreement_mv`) | ≤ 10 mV | 0.05 | 0.21 | 0.05 | model against extracted core, DAC schematic | bench `model` |
 | logic_bench (`logic.failures`) | 0 failures | 0 | – | – | RTL around the model | bench `logic` |
 | logic_reset (`logic.unknown_outputs`) | 0 outputs | 0 | – | – | RTL | bench `logic` |
@@ -123,23 +123,29 @@ over an hour.
 
 The integrator's output noise over one 100 us integration, detector noise excluded, is an estimate from .noise,
 because ngspice has no periodic noise analysis. The noise benches close the CTIA's loop at DC with a bench-only
-element, weight the current noise at `in` by |sin(πfT)/(πf·Cint)|² from 0.1 Hz, add the sampled reset noise
-from a run in reset, and take the worse end code (63 in every run here). `noise` takes the DAC's iref from the
-bench, and `noise_track` from the tracking reference with its blind string noiseless.
+element, weight the current noise at `in` by |sin(πfT)/(πf·Cint)|² from 0.1 Hz, add the sampled reset noise from a
+run in reset, and take the worse end code (63 in every run here). Cint is read from each run's own transimpedance
+|out/in| at 1 kHz, and the benches print it (`cint_code0_pf`, `cint_code63_pf`). It is 4.02, 4.42 and 3.62 pF at
+tt, slow and fast, because the cap_cmim follows the corner's passives, and the benches stop if |out/in| departs
+from an integrator's by more than 1 % between 100 Hz and 10 kHz. `noise` takes the DAC's iref from the bench, and
+`noise_track` from the tracking reference with its blind string noiseless.
 
 | Reference of the DAC | tt | slow | fast | crossed corners, worst | Run |
 |---|---|---|---|---|---|
-| bench iref (rows noise at tt, noise_corners) | 0.413 | 0.404 | 0.427 | 0.427 (ff, 1.08 V, 70 C) | benches `noise`; `make crossed-corners` |
-| tracking reference (row noise_track) | 0.441 | 0.419 | 0.483 | 0.482 (ff, 1.08 V, 70 C) | bench `noise_track`; `make crossed-corners` |
-| tracking reference, blind string with its thermal noise | 0.454 | – | 0.499 | – | `make noise-groups` |
+| bench iref (rows noise at tt, noise_corners) | 0.411 | 0.366 | 0.471 | 0.471 (ff, 1.08 V, 70 C) | bench `noise`; `make crossed-corners` |
+| tracking reference (row noise_track) | 0.439 | 0.379 | 0.533 | 0.531 (ff, 1.08 V, 70 C) | bench `noise_track`; `make crossed-corners` |
+| tracking reference, blind string with its thermal noise | 0.451 | – | 0.551 | – | `make noise-groups` |
 
-Every figure is in mV rms at `out`, and the limit is 0.5 mV. The bit units, the fixed source, the CTIA and the
-reset term alone come to 0.337 mV at tt, and the DAC's reference path (64-unit NMOS reference, leg and PMOS
-reference) adds 0.225 mV. The tracking reference adds 0.158 mV at tt and 0.204 mV at fast, and the blind
-string's thermal noise 0.106 and 0.127 mV more. The string is modelled without 1/f noise, which a real string
-of bolometers has. Its noise and the tracking reference's low-frequency noise are common to every pixel of the
-column, so they show as column stripes rather than as pixel noise. The noise of each device group at tt and
-fast is in `doc/runs/noise-groups.txt` and `doc/notes/noise-groups.md`.
+Every figure is in mV rms at `out`, and the limit is 0.5 mV. The specification sets it at tt, where both
+references meet it. With the tracking reference the noise fails the project's own noise_track row at fast, at
+0.533 mV, and at the crossed corner ff, 1.08 V, 70 C, at 0.531 mV. The row stands as unmet in `signoff/pending`.
+The bit units, the fixed source, the CTIA and the reset term alone come to 0.336 mV at tt and 0.383 mV at fast,
+and the DAC's reference path (64-unit NMOS reference, leg and PMOS reference) adds 0.224 mV at tt. The tracking
+reference adds 0.158 mV at tt and 0.225 mV at fast, and the blind string's thermal noise 0.106 and 0.141 mV more.
+The string is modelled without 1/f noise, which a real string of bolometers has. Its noise and the tracking
+reference's low-frequency noise are common to every pixel of the column, so they show as column stripes rather
+than as pixel noise. The noise of each device group at tt and fast is in `doc/runs/noise-groups.txt` and
+`doc/notes/noise-groups.md`.
 
 ## Calibration over substrate temperature and detector errors
 
@@ -248,7 +254,7 @@ blind string's current, the copy's second 35.2 nA included.
 | track_supply (`track.supply_ua`) | ≤ 0.2 uA, tt | 0.176 | – | – | schematic |
 | track_stability (`track_loop.pm_deg`) | ≥ 45 deg | 73.9 | 78.5 | 62.8 | schematic |
 | track_start_up (`track_start.settle_us`) | ≤ 150 us | 71.4 | 120.6 | 49.6 | schematic |
-| noise_track (`noise_track.output_mv`) | ≤ 0.5 mV | 0.441 | 0.419 | 0.483 | extracted core, DAC and `track` schematics |
+| noise_track (`noise_track.output_mv`) | ≤ 0.5 mV | 0.439 | 0.379 | 0.533 (fails) | extracted core, DAC and `track` schematics |
 
 The mismatch rows take 30 fixed-seed samples at tt, each drawn once and run at 0, 27 and 70 C, and give the mean
 ± 3σ of the signed ratio error at 27 C and of its change to each end.
