@@ -67,10 +67,9 @@ near code 31.5 + e/LSB. A second `cal` during a search restarts it from the sett
 cleared, and `rst_n` returns every output to its idle value at once (`reset` high, code 32, the rest low).
 
 The limit flag marks an end-code pixel (0 or 63) whose frame-7 decision still points outward. That includes a
-pixel in the last half LSB of the range, which is still within the ±40 mV window (design review R9). For
-example, the model with the typical corner's block parameters (self-heating off) puts a +25 nA pixel at code 53
-and a +36 nA pixel at code 62, neither flagged. A −35 nA pixel ends at code 0 with a residual of 7.8 mV and is
-flagged, and so is a −36 nA pixel, whose residual of 32.5 mV is still inside the window.
+pixel in the last half LSB of the range, which is still within the ±40 mV window (design review R9). An end-code
+pixel whose error lies beyond the DAC's end current (34.29 nA at tt, row dac_span) is flagged, and its residual
+grows by the CTIA's gain (24.80 mV/nA at tt) for each nA beyond that end.
 
 ## Performance
 
@@ -298,7 +297,8 @@ extracted core. The loop crosses 0 dB near 1.2 MHz with 78 to 83 degrees of marg
 ![DAC transfer and DNL](dac-transfer.png)
 
 `doc/dac-transfer.png` is the DAC's current into `in` against code with `round` off, and the DNL of each step,
-without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (0.351 LSB, sample 13).
+without mismatch. The specification's DNL figure is the worst of 30 mismatch samples at tt (0.288 LSB at sample
+14, row dac_dnl in the Performance table).
 
 The DAC's NMOS reference and the PMOS reference of its fixed source have 64 units each, twice the MSB, with
 `iref` at 70.4 nA, so that the noise of the reference path, which every unit in use copies, reaches `in` at half
