@@ -38,7 +38,7 @@ way. Each pixel then stays within ±40 mV of mid-scale from 0 to 70 C and from 1
 
 ## Results
 
-Figures of 2026-12-21 from `signoff run` in `make test` (the run of `.ci/run` on a fresh clone, whose reports
+Figures of 2026-12-22 from `signoff run` in `make test` (the run of `.ci/run` on a fresh clone, whose reports
 `build/signoff/NAME/report.json` are the record), on the sources of this commit. The drawn core (`ctia`,
 `comparator`) is simulated from its extracted netlist in every bench that holds it, and the DAC and the tracking
 reference stay schematics.
@@ -103,14 +103,15 @@ A whole-channel mismatch sample is recorded by `make column-mismatch` in `doc/ru
 at 14.15 mV, both with 16 pixels within 40 mV after 6 frames. That record was made with the DAC as it was
 before its reference drains were held at vmid and has not been repeated since.
 
-Wall time in the run of `.ci/run` on 8 cores, each bench at one corner unless said: `column` about 11 minutes
-(three corners side by side), `late_cal` 15.5, `hold` about 14 a corner (calibration, then the reads side by
-side), `supply` 22 for its two slots side by side, `decisions` about 6.5 a corner, `model` about 3 a corner,
-a `comparator` sample about 11 s, a `dac` sample about 12 s, a `track` sample about 10 s, the OpenROAD flow about
-8 on two threads, and `ota`, `dac_loop`, `dac_loop_track`, `dac_start`, `dac_drift`, `track_loop`,
-`track_start`, `noise`, `noise_track` and `logic` a minute or less each (doc/notes/ci-time.md). The whole run of
-`.ci/run` on a clean clone of 2026-12-21 took 29.2 minutes, all three configurations SIGNOFF PASS, on the
-sources before the documentation of this commit.
+Wall time in the run of `.ci/run` of 2026-12-21 on 8 cores, each bench at one corner unless said: `column` about
+11 minutes (three corners side by side), `late_cal` 15.5, `hold` about 14 a corner (calibration, then the reads
+side by side), `supply` 22 for its two slots side by side, `decisions` about 6.5 a corner, `model` about 3 a
+corner, a `comparator` sample about 11 s, a `dac` sample about 12 s, a `track` sample about 10 s, the OpenROAD
+flow about 8 on two threads, and `ota`, `dac_loop`, `dac_loop_track`, `dac_start`, `dac_drift`, `track_loop`,
+`track_start`, `noise`, `noise_track` and `logic` a minute or less each (doc/notes/ci-time.md). That run took
+29.2 minutes. The run of 2026-12-22 on a clean clone took 15.3 minutes of wall time on 8 cores. It gave SIGNOFF
+PASS for `ctia` and `comparator`, and SIGNOFF OPEN for `column`, whose only failing row is noise_track at fast
+(`signoff/pending`).
 
 ## Layout
 
