@@ -68,15 +68,12 @@ def integrated_current_noise(frequency, density, cint, period=PERIOD):
     return float(np.sqrt(total))
 
 
-def integrating_capacitance(frequency, total, output):
-    """Cint from the transimpedance of an integrating run, 1/(2 pi f |out/in|) at CINT_FREQUENCY."""
-    frequency, total = _checked(frequency, total)
-    output = np.abs(np.asarray(output, dtype=float))
-    if output.shape != frequency.shape:
-        raise ValueError("need one output density for each frequency")
+def integrating_capacitance(frequency, transimpedance):
+    """Cint from the transimpedance |out/in| of an integrating run, 1/(2 pi f |out/in|) at CINT_FREQUENCY."""
+    frequency, transimpedance = _checked(frequency, transimpedance)
     if frequency[0] > CINT_BAND[0] or frequency[-1] < CINT_BAND[1]:
         raise ValueError(f"the spectrum does not cover {CINT_BAND[0]:g} to {CINT_BAND[1]:g} Hz, where Cint is read")
-    capacitance = total / (2 * np.pi * frequency * np.where(output > 0, output, np.nan))
+    capacitance = 1 / (2 * np.pi * frequency * np.where(transimpedance > 0, transimpedance, np.nan))
 
     def at(point):
         return float(np.exp(np.interp(np.log(point), np.log(np.maximum(frequency, 1e-300)), np.log(capacitance))))
@@ -130,7 +127,7 @@ def device_spectra(path):
     if not devices:
         raise ValueError(f"{path}: no device spectra; the noise analysis needs points per summary")
     try:
-        cint = integrating_capacitance(frequency, total, output)
+        cint = integrating_capacitance(frequency, gain)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
     return frequency, total, cint, {name: np.abs(plot["onoise_" + name].real) / gain for name in devices}

@@ -199,4 +199,4 @@ def test_transfer_that_is_not_an_integrator_fails(tmp_path):
 def test_spectrum_that_misses_the_cint_band_fails():
     frequency = np.logspace(4, 9, 101)
     with pytest.raises(ValueError, match="does not cover"):
-        noise.integrating_capacitance(frequency, np.full(101, 1e-13), 1e-13 / (2 * np.pi * frequency * C))
+        noise.integrating_capacitance(frequency, 1 / (2 * np.pi * frequency * C))
